@@ -1,0 +1,49 @@
+PATINA-REF wake-up at code 255
+
+.include $ROOT/analog/patina_ref.spice
+.include $ROOT/analog/dac_array.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/whole_circuit.inc
+
+* PD held for 5 us after the supply ramp
+vpd pd_in 0 pwl(0 {vddd} 7u {vddd} 7.001u 0)
+
+* code 255
+vcode0 code_in0 0 {vddd}
+vcode1 code_in1 0 {vddd}
+vcode2 code_in2 0 {vddd}
+vcode3 code_in3 0 {vddd}
+vcode4 code_in4 0 {vddd}
+vcode5 code_in5 0 {vddd}
+vcode6 code_in6 0 {vddd}
+vcode7 code_in7 0 {vddd}
+
+.save v(pd) v(ready) v(vdda) v(xdut.pd_hv) v(vref) v(vout) i(vdda)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* take the final value from the DC operating point, active at code 255
+alterparam dc_mode=1
+reset
+op
+let final = v(vout)
+wrdata wakeup_dc.dat final
+destroy all
+
+* power up with PD high, release, and run 30 us past the release
+alterparam dc_mode=0
+reset
+tran 5n 37.5u 0 50n
+let pd = v(pd)
+let ready = v(ready)
+let vdda = v(vdda)
+let pd_hv = v(xdut.pd_hv)
+let vref = v(vref)
+let idda = -i(vdda)
+let vout = v(vout)
+wrdata wakeup.dat pd ready vdda pd_hv vref idda vout
+.endc
+
+.end

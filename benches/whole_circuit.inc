@@ -1,0 +1,56 @@
+* Whole-circuit harness
+
+.param dc_mode=0
+.param ramp=2u
+
+* KLU cuts the time per step by about a quarter on the 1,300 devices of the macro
+.option klu
+
+* supplies from 0 V, bench buffers on their own VDDD
+vdda vdda 0 pwl(0 {dc_mode*vdd} {ramp} {vdd})
+vddd vddd 0 pwl(0 {dc_mode*vddd} {ramp} {vddd})
+vbench vbench 0 pwl(0 {dc_mode*vddd} {ramp} {vddd})
+
+* pin drivers with real edges
+* The DC final value is taken with PD gated low and EN forced high; in the
+* transient the gate passes PD and the force stays low.
+vrun run 0 pwl(0 0 {ramp} {(1-dc_mode)*vddd})
+xbuf_pd pd_buffered pd_in vbench 0 sg13g2_buf_1
+xgate_pd pd pd_buffered run vbench 0 sg13g2_and2_1
+xbuf_code0 code0 code_in0 vbench 0 sg13g2_buf_1
+xbuf_code1 code1 code_in1 vbench 0 sg13g2_buf_1
+xbuf_code2 code2 code_in2 vbench 0 sg13g2_buf_1
+xbuf_code3 code3 code_in3 vbench 0 sg13g2_buf_1
+xbuf_code4 code4 code_in4 vbench 0 sg13g2_buf_1
+xbuf_code5 code5 code_in5 vbench 0 sg13g2_buf_1
+xbuf_code6 code6 code_in6 vbench 0 sg13g2_buf_1
+xbuf_code7 code7 code_in7 vbench 0 sg13g2_buf_1
+
+* 4 MHz clock
+* The clock reaches only the co-simulated sequencer, so it is made digital. A
+* pulse source through a kit buffer gives the bridge the same edges and makes
+* the run about 30% slower.
+vclock_control clock_control 0 1
+aclock clock_control clk_digital clock_4mhz
+.model clock_4mhz d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0)
+
+* sequencer in Icarus
+* One bridge threshold, because a level between two thresholds reads as an
+* unknown and then as a second clock edge in Verilog.
+.model to_digital adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
+.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+abridge_in [pd] [pd_digital] to_digital
+asequencer [clk_digital pd_digital] [en_digital ready_digital] sequencer
+abridge_out [en_digital ready_digital] [en_sequencer ready_sequencer] to_analog
+
+* sequencer outputs through kit cells on the macro's VDDD
+ven_force en_force 0 {dc_mode*vddd}
+xgate_en en en_sequencer en_force vddd 0 sg13g2_or2_1
+xbuf_ready ready ready_sequencer vddd 0 sg13g2_buf_1
+xload_ready ready_load ready vbench 0 sg13g2_buf_1
+
+* macro with its pin loads
+xdut vdda 0 vddd 0 pd en code0 code1 code2 code3 code4 code5 code6 code7 vout vref patina_ref
+cvout vout 0 2p
+cvref vref 0 1p

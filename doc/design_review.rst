@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and worked from the specification and the plan alone, by reading and hand
+calculation. Each finding below has its failing case, its severity, the fix
+that the design carries, and the test or run that covers it. A second reading
+of the plan added the cases R1 to R4. Where the covering test is later work, the
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The kit draws the IS of every npn13G2 instance with 10% sigma whatever
+       its Nx. One Q1 against eight Q2 gives a dVBE sigma of 2.8 mV, which
+       reaches VREF as about 20 mV against the 15 mV limit.
+     - high
+     - Q1 and Q2 are 9 and 72 separate instances of a 9x9 array with Q1 at its
+       centre 3x3, Q3 is 9 instances, and the error amplifier's pair is sized
+       for about 0.6 mV offset sigma.
+     - Row vref_sigma (30 samples at tt). Fault ``bandgap_single_q1`` returns
+       Q1 and Q2 to one and eight devices and must fail vref_sigma.
+   * - DR2
+     - The kit's npn13G2 falls by 1.2 to 1.3 mV/K, so the textbook R2/R1 of
+       10 gives about 500 ppm/C and a full scale near 0.88 V.
+     - high
+     - R2/R1 is set by segment counts for a flat VREF at 27 C in simulation.
+       k and the RSET/RL counts follow from the simulated VREF.
+     - Rows vref_tc at both supplies and every corner, fullscale at -40, 27
+       and 125 C.
+   * - DR3
+     - With VBP inside the reference loop, 18 pF of unit gates and the extra
+       gain of RSET made the loop unstable or slow to slew.
+     - high
+     - ref_amp drives an NMOS follower that holds VREF across RSET. The
+       diode-connected master sets VBP outside the loop.
+     - Row reference_loop_pm at every corner, row wakeup.
+   * - DR4
+     - A loop broken with an L and C at a high-impedance node drops its load
+       and reads 85 to 90 degrees whatever the compensation is.
+     - high
+     - Tian's double injection at the amplifier output with every load in
+       place, cross-checked by the overshoot of a small step.
+     - Benches loop_bandgap and loop_reference print pm_deg and
+       overshoot_pct at every corner.
+   * - DR5
+     - Gates left floating in power-down keep their level, and one weak hv
+       NMOS left on passes about 60 uA at ff_hot.
+     - high
+     - In power-down every gate of a device that could connect VDDA to VSSA
+       is forced to its off level, including the start-up injector, each
+       amplifier's first-stage output and VG.
+     - Row pd_current: the supply bench enters power-down after the supply
+       ramp, from active and 1 us after a release, and reports the worst.
+       The fault that removes the start-up sense clamp is later work.
+   * - DR6
+     - A DC operating point in power-down can stall and leave latches
+       metastable, and a dead output equals its own final value, so a
+       circuit that never starts could pass.
+     - high
+     - Supplies ramp from 0 V with PD high for 5 us. Before the release the
+       bench requires PD_HV within 50 mV of VDDA, VREF under 10 mV and
+       I(VDDA) under 1 uA. No figure is printed unless READY rose and the
+       output at code 255 lies in 0.96 to 1.04 V. The TC sweep runs outward
+       from 27 C and needs both ends.
+     - Whole-circuit benches through ``measure/wholecircuit.py``, with tests
+       in ``tests/test_wholecircuit.py``. Fault ``bandgap_startup_open``
+       disconnects the start-up injector and must fail vref_startup.
+   * - DR7
+     - Linearity as a transient costs 5 to 13 minutes a sample, and 40 us
+       whole-circuit runs 4 to 8 minutes each.
+     - medium
+     - Linearity runs as 256 DC operating points a sample. Whole-circuit
+       runs last 32 to 38 us, and the supply run 87 us.
+     - Wall times of one linearity sample and one whole-circuit run are in
+       the README.
+   * - DR8
+     - A first-order curve reaches nearly the whole 60 ppm/C box at one end,
+       and integer ratios chosen before VREF is known can miss by 2.6%.
+     - medium
+     - Budget of 3.1% with 1.0% for temperature and 0.3% for centring by k
+       and segment counts chosen after VREF is simulated.
+     - Row fullscale at every corner and temperature. The crossing runs are
+       later work.
+   * - DR9
+     - The model's formula FS = 255 VREF RL/(k RSET) misses the ref_amp
+       offset and mirror error, about 7 mV against the 3 mV limit.
+     - medium
+     - The model takes its gain FS/VREF from a transistor run of the
+       reference path and the array at each corner and temperature.
+     - Row model_fullscale, later work, in ``signoff/pending``.
+   * - DR10
+     - With VDDD lost while VDDA is up, the PD shifter holds its last state
+       and the macro stays active.
+     - medium
+     - A weak always-on pull toward power-down in the PD shifter, PDB_HV made
+       from PD_HV through a VDDA inverter, and the power-up rule of R3.
+     - Level-shifter bench with VDDD stepped to 0 V. The Icarus case with PD
+       low at power-up is later work.
+   * - DR11
+     - VDDD at 1.08 V against VDDA at 3.6 V is legal and never simulated, and
+       a shifter sized at 3.0 V can fail to flip at ss and -40 C.
+     - medium
+     - The shifter is sized at that pairing.
+     - Level-shifter bench runs at both pairings. The project rows on them
+       are later work, in ``signoff/pending``.
+   * - DR12
+     - The digital leakage figure would count the bench's own buffers.
+     - low
+     - Bench buffers run on a VDDD source of their own.
+     - Supply bench, digital_pd_ua. The synthesised sequencer joins it with
+       the flow, later work.
+   * - DR13
+     - The switch-driver crossing moves with the switch's body effect, so
+       both switches can be off together at ss_cold.
+     - low
+     - The crossing is designed at ss_cold.
+     - Switch-driver bench, lowest common-source voltage during a code step.
+   * - DR14
+     - The headroom line and the unit's overdrive had wrong numbers.
+     - low
+     - Corrected to 0.4 V overdrive with L at most 10 um.
+     - Row fullscale at ss_cold and 3.0 V.
+   * - R1
+     - The wake-up figure took its final value from the end of a run too
+       short to contain it, so a late output could pass.
+     - high
+     - The final value is the DC operating point of the same circuit at the
+       same corner. The run lasts at least 30 us past the release and the
+       output must stay in the band to its end.
+     - ``measure/wakeup.py``; ``tests/test_wholecircuit.py`` holds a run
+       that creeps at its end and a run that is too short, and both fail.
+   * - R2
+     - Nothing checked that VOUT is valid when READY rises, so an output that
+       settles after READY could pass every row.
+     - high
+     - The wake-up bench prints no figure unless READY rises after the output
+       has entered the 0.5 LSB band for good.
+     - ``measure/wakeup.py``; a test with a slow output and READY before it
+       settles must fail.
+   * - R3
+     - The power-up rule only held PD high while VDDD ramps, so READY could
+       rise with VDDA still at 0 V, and nothing cleared it on a VDDA dip.
+     - medium
+     - The rule now reads: PD is held high until both VDDA and VDDD are in
+       range, and is asserted again for a new wake-up whenever either leaves
+       its range. The README and datasheet state it.
+     - Documentation. A bench with a VDDA dip while active is later work.
+   * - R4
+     - The start-up time could pass a bandgap that never starts on a supply
+       ramp, because final was taken from the same run.
+     - high
+     - start_us is printed only if both runs end within 1% of the bandgap's
+       DC VREF, and that value lies in 1.0 to 1.15 V. Both runs are timed to
+       that value.
+     - ``measure/startup.py``; ``tests/test_startup.py`` holds a bandgap
+       stuck at 20 mV, which must fail.

@@ -1,0 +1,230 @@
+"""Whole-circuit figures: function, wake-up and supply."""
+
+import math
+
+import pytest
+
+from measure import function, supply, wakeup
+from measure.data import MeasureError
+from measure.wholecircuit import first_release, load
+from wholecircuit_record import LSB, Record, write_table
+
+RELEASE = 6e-6
+READY = RELEASE + 16.7e-6
+
+
+def wake_record(tau=1e-6, ready=READY, end=RELEASE + 32e-6):
+    record = Record(end)
+    record.pd_high = [(0, RELEASE)]
+    record.ready_at = [(ready, end + 1)]
+    record.code_steps = [(0, 255)]
+    record.tau = tau
+    return record
+
+
+def write_wakeup(folder, record, final=1.0):
+    record.write(folder / "wakeup.dat")
+    write_table(folder / "wakeup_dc.dat", ["v(vout)"], [[final]])
+
+
+def figure(out, name):
+    return float(out.split(f"{name} = ")[1].split()[0])
+
+
+# start conditions (DR6)
+
+@pytest.mark.parametrize("field, value, message", [
+    ("vref_off", 0.05, "VREF"),
+    ("idle_current", 5e-6, "I\\(VDDA\\)"),
+])
+def test_release_needs_power_down_state(tmp_path, field, value, message):
+    record = wake_record()
+    setattr(record, field, value)
+    record.write(tmp_path / "w.dat")
+    with pytest.raises(MeasureError, match=message):
+        first_release(load(tmp_path / "w.dat"))
+
+
+def test_release_needs_pd_high_at_power_up(tmp_path):
+    record = wake_record()
+    record.pd_high = [(3e-6, RELEASE)]
+    record.write(tmp_path / "w.dat")
+    with pytest.raises(MeasureError, match="not high at power-up"):
+        first_release(load(tmp_path / "w.dat"))
+
+
+def test_release_time_is_found(tmp_path):
+    wake_record().write(tmp_path / "w.dat")
+    assert first_release(load(tmp_path / "w.dat")) == pytest.approx(RELEASE, abs=20e-9)
+
+
+# wake-up
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_wake_time_is_known(run_folder, capsys, tau):
+    write_wakeup(run_folder, wake_record(tau=tau))
+    wakeup.main()
+    expected = tau * math.log(255 / 0.5) * 1e6
+    assert figure(capsys.readouterr().out, "wake_us") == pytest.approx(expected, rel=0.01)
+
+
+def test_ready_before_settled_output_fails(run_folder):
+    write_wakeup(run_folder, wake_record(tau=4e-6))
+    with pytest.raises(MeasureError, match="READY rose"):
+        wakeup.main()
+
+
+def test_final_comes_from_dc_not_run_end(run_folder):
+    # The output still creeps at the end of the run, 3 mV under the DC value.
+    record = wake_record()
+    record.offset = -0.003
+    write_wakeup(run_folder, record, final=1.0)
+    with pytest.raises(MeasureError, match="outside"):
+        wakeup.main()
+
+
+def test_short_run_fails(run_folder):
+    write_wakeup(run_folder, wake_record(end=RELEASE + 20e-6, ready=RELEASE + 10e-6))
+    with pytest.raises(MeasureError, match="after release"):
+        wakeup.main()
+
+
+def test_dead_output_fails(run_folder):
+    write_wakeup(run_folder, wake_record(), final=0.0)
+    with pytest.raises(MeasureError, match="code 255"):
+        wakeup.main()
+
+
+# function
+
+def walk_record(errors=None):
+    errors = errors or {}
+    end = READY + 8e-6
+    record = Record(end)
+    record.pd_high = [(0, RELEASE)]
+    record.ready_at = [(READY, end + 1)]
+    walk = [0, 255, 1, 64, 128, 200]
+    record.code_steps = [(0, 255)] + [(READY + 0.5e-6 + index * 1e-6, code) for index, code in enumerate(walk)]
+    base = record.row
+
+    def row(t):
+        values = base(t)
+        values[7] += errors.get(record.code(t), 0.0) * LSB
+        return values
+    record.row = row
+    return record
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({64: 0.5}, 0.5),
+    ({64: -0.7, 200: 0.3}, 0.7),
+    ({64: 0.3, 200: -0.7}, 0.7),
+])
+def test_walk_error_is_known(run_folder, capsys, errors, expected):
+    walk_record(errors).write(run_folder / "function.dat")
+    function.main()
+    assert figure(capsys.readouterr().out, "err_lsb") == pytest.approx(expected, abs=0.01)
+
+
+def test_walk_without_top_code_fails():
+    with pytest.raises(MeasureError, match="lacks code 0 or code 255"):
+        function.walk_error_lsb([(0, 0.0), (128, 0.5)])
+
+
+def test_walk_missing_file_fails(run_folder):
+    with pytest.raises(MeasureError, match="missing"):
+        function.main()
+
+
+# supply
+
+def supply_record(second_idle=8e-9, third_idle=9e-9):
+    first = 24e-6
+    ready = first + 16.7e-6
+    active_end = ready + 3e-6
+    second_release = active_end + 22e-6
+    third_entry = second_release + 1e-6
+    end = third_entry + 22e-6
+    record = Record(end, step=10e-9)
+    record.pd_high = [(0, first), (active_end, second_release), (third_entry, end + 1)]
+    record.ready_at = [(ready, active_end)]
+    record.code_steps = [(0, 255), (ready + 1e-6, 128)]
+    idle = {0: record.idle_current, 1: second_idle, 2: third_idle}
+    base = record.row
+
+    def row(t):
+        values = base(t)
+        if record.pd(t):
+            entry = 0 if t < first else (1 if t < second_release else 2)
+            values[6] = idle[entry]
+        return values
+    record.row = row
+    return record
+
+
+@pytest.mark.parametrize("second, third, worst", [
+    (30e-9, 20e-9, 0.030),
+    (20e-9, 30e-9, 0.030),
+    (5e-9, 6e-9, 0.010),
+])
+def test_power_down_worst_of_three(run_folder, capsys, second, third, worst):
+    supply_record(second, third).write(run_folder / "supply.dat")
+    supply.main()
+    out = capsys.readouterr().out
+    assert figure(out, "pd_ua") == pytest.approx(worst, rel=1e-3)
+    assert figure(out, "active_ma") == pytest.approx(0.35, rel=1e-3)
+    assert figure(out, "digital_pd_ua") == pytest.approx(0.002, rel=1e-3)
+
+
+def test_supply_needs_three_entries(run_folder):
+    record = supply_record()
+    record.pd_high = record.pd_high[:2]
+    record.write(run_folder / "supply.dat")
+    with pytest.raises(MeasureError, match="three power-down entries"):
+        supply.main()
+
+
+@pytest.mark.parametrize("current", [0.35e-3, 0.7e-3])
+def test_active_current_is_known(run_folder, capsys, current):
+    record = supply_record()
+    record.active_current = current
+    record.write(run_folder / "supply.dat")
+    supply.main()
+    assert figure(capsys.readouterr().out, "active_ma") == pytest.approx(1e3 * current, rel=1e-3)
+
+
+def test_active_window_at_wrong_code_fails(run_folder):
+    record = supply_record()
+    record.code_steps = [record.code_steps[0], (record.code_steps[1][0], 64)]
+    record.write(run_folder / "supply.dat")
+    with pytest.raises(MeasureError, match="during the active window"):
+        supply.main()
+
+
+def test_edge_current_at_release_is_not_judged(tmp_path):
+    record = wake_record()
+    base = record.row
+
+    def row(t):
+        values = base(t)
+        if RELEASE - 40e-9 <= t < RELEASE:
+            values[6] = 30e-6
+        return values
+    record.row = row
+    record.write(tmp_path / "w.dat")
+    assert first_release(load(tmp_path / "w.dat")) == pytest.approx(RELEASE, abs=20e-9)
+
+
+def test_current_well_before_release_is_judged(tmp_path):
+    record = wake_record()
+    base = record.row
+
+    def row(t):
+        values = base(t)
+        if RELEASE - 300e-9 <= t < RELEASE:
+            values[6] = 30e-6
+        return values
+    record.row = row
+    record.write(tmp_path / "w.dat")
+    with pytest.raises(MeasureError, match="I\\(VDDA\\)"):
+        first_release(load(tmp_path / "w.dat"))
