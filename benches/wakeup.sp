@@ -3,6 +3,7 @@ PATINA-REF wake-up at code 255
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param dc_mode=1
 .include $ROOT/benches/whole_circuit.inc
 
 * PD held for 5 us after the supply ramp
@@ -25,8 +26,6 @@ set wr_singlescale
 set wr_vecnames
 
 * take the final value from the DC operating point, active at code 255
-alterparam dc_mode=1
-reset
 op
 let final = v(vout)
 wrdata wakeup_dc.dat final

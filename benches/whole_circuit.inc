@@ -1,20 +1,20 @@
 * Whole-circuit harness
 
-.param dc_mode=0
 .param ramp=2u
 
 * KLU cuts the time per step by about a quarter on the 1,300 devices of the macro
 .option klu
 
 * supplies from 0 V, bench buffers on their own VDDD
-vdda vdda 0 pwl(0 {dc_mode*vdd} {ramp} {vdd})
-vddd vddd 0 pwl(0 {dc_mode*vddd} {ramp} {vddd})
-vbench vbench 0 pwl(0 {dc_mode*vddd} {ramp} {vddd})
+* An operating point takes the dc values: supplies up, PD gated low and EN
+* forced high, which gives the DC final value of the same circuit. A transient
+* starts from the pwl values at 0 s, with the supplies at 0 V.
+vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 {ramp} {vddd})
+vbench vbench 0 dc {vddd} pwl(0 0 {ramp} {vddd})
 
 * pin drivers with real edges
-* The DC final value is taken with PD gated low and EN forced high; in the
-* transient the gate passes PD and the force stays low.
-vrun run 0 pwl(0 0 {ramp} {(1-dc_mode)*vddd})
+vrun run 0 dc 0 pwl(0 0 {ramp} {vddd})
 xbuf_pd pd_buffered pd_in vbench 0 sg13g2_buf_1
 xgate_pd pd pd_buffered run vbench 0 sg13g2_and2_1
 xbuf_code0 code0 code_in0 vbench 0 sg13g2_buf_1
@@ -35,6 +35,10 @@ aclock clock_control clk_digital clock_4mhz
 .model clock_4mhz d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0)
 
 * sequencer in Icarus
+* A VVP simulation runs once in an ngspice session, so the operating point for
+* the DC final value (dc_mode = 1) is taken without it, and the transient
+* after alterparam and reset gets the sequencer.
+.if (dc_mode == 0)
 * One bridge threshold, because a level between two thresholds reads as an
 * unknown and then as a second clock edge in Verilog.
 .model to_digital adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
@@ -43,9 +47,13 @@ aclock clock_control clk_digital clock_4mhz
 abridge_in [pd] [pd_digital] to_digital
 asequencer [clk_digital pd_digital] [en_digital ready_digital] sequencer
 abridge_out [en_digital ready_digital] [en_sequencer ready_sequencer] to_analog
+.else
+ven_sequencer en_sequencer 0 0
+vready_sequencer ready_sequencer 0 0
+.endif
 
 * sequencer outputs through kit cells on the macro's VDDD
-ven_force en_force 0 {dc_mode*vddd}
+ven_force en_force 0 dc {vddd} pwl(0 0 1 0)
 xgate_en en en_sequencer en_force vddd 0 sg13g2_or2_1
 xbuf_ready ready ready_sequencer vddd 0 sg13g2_buf_1
 xload_ready ready_load ready vbench 0 sg13g2_buf_1
