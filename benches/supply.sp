@@ -7,7 +7,7 @@ PATINA-REF supply currents, power-down entered three ways
 .include $ROOT/benches/whole_circuit.inc
 
 * PD entries: the supply ramp, from active at 43 us, 1 us after the release at 64.5 us
-vpd pd_in 0 pwl(0 {vddd} 24u {vddd} 24.001u 0 43u 0 43.001u {vddd} 64.5u {vddd} 64.501u 0 65.5u 0 65.501u {vddd})
+vpd pd_in 0 pwl(0 {vddd} 24.2u {vddd} 24.201u 0 43u 0 43.001u {vddd} 64.5u {vddd} 64.501u 0 65.5u 0 65.501u {vddd})
 
 * code 255, then 128 from 41.5 us
 vcode_low code_low 0 pwl(0 {vddd} 41.5u {vddd} 41.501u 0)

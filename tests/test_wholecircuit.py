@@ -201,30 +201,26 @@ def test_active_window_at_wrong_code_fails(run_folder):
         supply.main()
 
 
-def test_edge_current_at_release_is_not_judged(tmp_path):
+
+def spike_before_release(width):
     record = wake_record()
     base = record.row
 
     def row(t):
         values = base(t)
-        if RELEASE - 40e-9 <= t < RELEASE:
+        if RELEASE - width <= t < RELEASE:
             values[6] = 30e-6
         return values
     record.row = row
-    record.write(tmp_path / "w.dat")
+    return record
+
+
+def test_edge_current_at_release_is_not_judged(tmp_path):
+    spike_before_release(40e-9).write(tmp_path / "w.dat")
     assert first_release(load(tmp_path / "w.dat")) == pytest.approx(RELEASE, abs=20e-9)
 
 
 def test_current_well_before_release_is_judged(tmp_path):
-    record = wake_record()
-    base = record.row
-
-    def row(t):
-        values = base(t)
-        if RELEASE - 300e-9 <= t < RELEASE:
-            values[6] = 30e-6
-        return values
-    record.row = row
-    record.write(tmp_path / "w.dat")
+    spike_before_release(300e-9).write(tmp_path / "w.dat")
     with pytest.raises(MeasureError, match="I\\(VDDA\\)"):
         first_release(load(tmp_path / "w.dat"))
