@@ -4,7 +4,9 @@
 * NMOS follower
 XMF VBP VG VSET VSSA sg13_hv_nmos w=20u l=1u ng=2 $ low overdrive keeps VG within 0.6 V of VDDA at ss_cold
 
-* reference master
+* reference master, k = 16
+* Array units with the output switch held on and both outputs on VBP, so the
+* master repeats the unit exactly and VBP is its diode node.
 XU1 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
 XU2 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
 XU3 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit

@@ -32,6 +32,5 @@ cvref vref 0 1p
 op
 let fs_v = v(vout)
 echo "fs_v = $&fs_v"
-print v(vref) v(xdut.vset) v(xdut.vg) v(xdut.vbp) v(xdut.vbc) v(xdut.g_out7) v(xdut.g_dump7) -i(vdda)
 .endc
 .end

@@ -41,6 +41,8 @@ cvref vref 0 1p
 
 .control
 * sweep the codes as DC points
+* Most code flips through the shifter latches and drivers miss direct Newton
+* convergence and fall back to gmin stepping, about 10 s a point at tt.
 dc vindex 0 255 1
 
 * write code and output for the post-script

@@ -27,12 +27,11 @@ xbuf_code6 code6 code_in6 vbench 0 sg13g2_buf_1
 xbuf_code7 code7 code_in7 vbench 0 sg13g2_buf_1
 
 * 4 MHz clock
-* The clock reaches only the co-simulated sequencer, so it is made digital. A
-* pulse source through a kit buffer gives the bridge the same edges and makes
-* the run about 30% slower.
-vclock_control clock_control 0 1
-aclock clock_control clk_digital clock_4mhz
-.model clock_4mhz d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0)
+* The clock reaches only the co-simulated sequencer, so it enters the bridge
+* with no buffer. It stays an analog source because a digital oscillator put
+* its events a rounding error away from the analog breakpoints, and the run
+* stopped with a time step too small where EN rose.
+vclock clk 0 pulse(0 {vddd} 0.1u 0.2n 0.2n 124.8n 250n)
 
 * sequencer in Icarus
 * A VVP simulation runs once in an ngspice session, so the operating point for
@@ -44,7 +43,7 @@ aclock clock_control clk_digital clock_4mhz
 .model to_digital adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-abridge_in [pd] [pd_digital] to_digital
+abridge_in [clk pd] [clk_digital pd_digital] to_digital
 asequencer [clk_digital pd_digital] [en_digital ready_digital] sequencer
 abridge_out [en_digital ready_digital] [en_sequencer ready_sequencer] to_analog
 .else

@@ -1,12 +1,14 @@
-# Supply bench stopped with a time step too small at EN
+# Whole-circuit runs stopped with a time step too small at EN
 
-The first supply run released PD at 24.0 us. At tt it stopped at 40.376 us,
-the clock edge on which EN rose, with a time step too small on a node of the
-bench's VDDD domain. The same run without KLU, with a smaller maximum step, or
-with 1 ns bridge edges stopped at the same instant. Released at 24.2 us, so
-that EN rises on another clock edge, it ran on. The function and wake-up
-benches, which release at 7 us, raise EN at 23.4 us and never stopped.
+The sequencer's clock was first a digital oscillator (d_osc), to save the
+analog time points of a clock source. The supply bench then stopped at the
+clock edge on which EN rose: at tt at 40.376 us with the release at 24.0 us,
+and at ff_hot at 40.626 us with the release at 24.2 us. The time step had
+fallen to 6e-20 s, which is the floating-point resolution of a time near
+40 us, so the run was trying to reach a breakpoint a rounding error away from
+the digital event. Runs without KLU, with a smaller maximum step, with 1 ns
+bridge edges or with a 1 ps minimum breakpoint stopped at the same instant.
+The function and wake-up benches, whose EN rises near 23 us, had not stopped.
 
-The release of the supply bench is now at 24.2 us. The cause inside ngspice
-was not found, so a whole-circuit run that stops in the same way at another
-corner should be tried with its release moved by a clock period or so.
+The clock is now a pulse source into the adc_bridge, so every clock event sits
+on an analog time point. The supply run at ff_hot then ran past EN.
