@@ -8,17 +8,18 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
-* code bits decoded from the swept index
-* The 0.5 offset keeps floor() off the integer sweep points.
-vindex index 0 0
-bbit0 code_in0 0 v={vddd}*(floor(v(index)+0.5) - 2*floor((v(index)+0.5)/2))
-bbit1 code_in1 0 v={vddd}*(floor((v(index)+0.5)/2) - 2*floor((v(index)+0.5)/4))
-bbit2 code_in2 0 v={vddd}*(floor((v(index)+0.5)/4) - 2*floor((v(index)+0.5)/8))
-bbit3 code_in3 0 v={vddd}*(floor((v(index)+0.5)/8) - 2*floor((v(index)+0.5)/16))
-bbit4 code_in4 0 v={vddd}*(floor((v(index)+0.5)/16) - 2*floor((v(index)+0.5)/32))
-bbit5 code_in5 0 v={vddd}*(floor((v(index)+0.5)/32) - 2*floor((v(index)+0.5)/64))
-bbit6 code_in6 0 v={vddd}*(floor((v(index)+0.5)/64) - 2*floor((v(index)+0.5)/128))
-bbit7 code_in7 0 v={vddd}*(floor((v(index)+0.5)/128) - 2*floor((v(index)+0.5)/256))
+* code walk, one code a hold time
+* Bit b of a binary count is a square wave of period 2^(b+1) holds, so code k
+* is applied 10 ns after k holds and read at the end of its hold.
+.param hold=250n
+vbit0 code_in0 0 pulse(0 {vddd} {1*hold+10n} 1n 1n {1*hold-1n} {2*hold})
+vbit1 code_in1 0 pulse(0 {vddd} {2*hold+10n} 1n 1n {2*hold-1n} {4*hold})
+vbit2 code_in2 0 pulse(0 {vddd} {4*hold+10n} 1n 1n {4*hold-1n} {8*hold})
+vbit3 code_in3 0 pulse(0 {vddd} {8*hold+10n} 1n 1n {8*hold-1n} {16*hold})
+vbit4 code_in4 0 pulse(0 {vddd} {16*hold+10n} 1n 1n {16*hold-1n} {32*hold})
+vbit5 code_in5 0 pulse(0 {vddd} {32*hold+10n} 1n 1n {32*hold-1n} {64*hold})
+vbit6 code_in6 0 pulse(0 {vddd} {64*hold+10n} 1n 1n {64*hold-1n} {128*hold})
+vbit7 code_in7 0 pulse(0 {vddd} {128*hold+10n} 1n 1n {128*hold-1n} {256*hold})
 
 * PD low, EN high, code buffers
 vpd pd_in 0 0
@@ -39,16 +40,25 @@ xdut vdda 0 vddd 0 pd en code0 code1 code2 code3 code4 code5 code6 code7 vout vr
 cvout vout 0 2p
 cvref vref 0 1p
 
-.control
-* sweep the codes as DC points
-* Most code flips through the shifter latches and drivers miss direct Newton
-* convergence and fall back to gmin stepping, about 10 s a point at tt.
-dc vindex 0 255 1
+* Relax the truncation error test so that the step doubles after every edge.
+* Only the settled end of each hold is used, and that is the DC solution.
+* A .dc sweep misses direct Newton at almost every code, because the kit's
+* PSP models have no voltage limiting and each code step flips latches.
+.option trtol=1e6
+.tran {hold} {256*hold}
 
-* write code and output for the post-script
+.control
+echo "linearity: walking 256 codes"
+run
+
+* write code and settled output for the post-script
+linearize v(vout)
+let code = vector(256)
+let vout = v(vout)[1,256]
+setscale code
 set wr_singlescale
 set wr_vecnames
-let vout = v(vout)
 wrdata linearity.dat vout
+echo "linearity: walk done"
 .endc
 .end

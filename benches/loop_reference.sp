@@ -7,7 +7,7 @@ vpd pd_hv 0 0
 vpdb pdb_hv 0 {vdd}
 
 * bandgap stand-in with its output resistance
-vref vref_source 0 dc 1.06 pulse(1.06 1.07 1u 1n 1n 1 1)
+vref vref_source 0 dc 1.045 pulse(1.045 1.055 1u 1n 1n 1 1)
 rref vref_source vref 1k
 cref vref 0 1p
 
