@@ -3,48 +3,44 @@ PATINA-REF full scale at code 255
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param dc_mode=0
+.include $ROOT/benches/whole_circuit.inc
 
-* supplies from 0 V, bench buffers on their own VDDD
-vdda vdda 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 2u {vddd})
-vbench vbench 0 pwl(0 0 2u {vddd})
+* PD held for 5 us after the supply ramp
+* An operating point of the active top stalls for many minutes in the cold,
+* and one in power-down fails at some corners, so the full scale is taken at
+* the end of a whole-circuit run.
+vpd pd_in 0 pwl(0 {vddd} 7u {vddd} 7.001u 0)
 
-* PD released at 3 us, EN high, code 255
-* An operating point of the whole top stalls for many minutes in the cold,
-* so the full scale is taken at the end of a transient instead.
-vpd pd_in 0 pwl(0 {vddd} 3u {vddd} 3.001u 0)
-vhigh high 0 {vddd}
-xbuf_pd pd pd_in vbench 0 sg13g2_buf_1
-xbuf_en en high vbench 0 sg13g2_buf_1
-xbuf_code0 code0 high vbench 0 sg13g2_buf_1
-xbuf_code1 code1 high vbench 0 sg13g2_buf_1
-xbuf_code2 code2 high vbench 0 sg13g2_buf_1
-xbuf_code3 code3 high vbench 0 sg13g2_buf_1
-xbuf_code4 code4 high vbench 0 sg13g2_buf_1
-xbuf_code5 code5 high vbench 0 sg13g2_buf_1
-xbuf_code6 code6 high vbench 0 sg13g2_buf_1
-xbuf_code7 code7 high vbench 0 sg13g2_buf_1
+* code 255
+vcode0 code_in0 0 {vddd}
+vcode1 code_in1 0 {vddd}
+vcode2 code_in2 0 {vddd}
+vcode3 code_in3 0 {vddd}
+vcode4 code_in4 0 {vddd}
+vcode5 code_in5 0 {vddd}
+vcode6 code_in6 0 {vddd}
+vcode7 code_in7 0 {vddd}
 
-* macro with its pin loads
-xdut vdda 0 vddd 0 pd en code0 code1 code2 code3 code4 code5 code6 code7 vout vref patina_ref
-cvout vout 0 2p
-cvref vref 0 1p
-
-.save v(vout) v(vref)
-.option klu
+.save v(vout) v(ready)
 
 .control
-tran 10n 25u 0 50n
+tran 5n 28u 0 50n
 
 * average the last two microseconds and require them to agree within 0.1 LSB
-meas tran vout_early avg v(vout) from=23u to=24u
-meas tran vout_late avg v(vout) from=24u to=25u
+meas tran ready_v find v(ready) at=26u
+meas tran vout_early avg v(vout) from=26u to=27u
+meas tran vout_late avg v(vout) from=27u to=28u
 let drift = abs(vout_late - vout_early)
-if drift < 0.4m
-  let fs_v = vout_late
-  echo "fs_v = $&fs_v"
+if ready_v < 0.5
+  echo "fullscale: READY is low at 26 us"
 else
-  echo "fullscale: VOUT still moves by $&drift V over the last 2 us"
+  if drift < 0.4m
+    let fs_v = vout_late
+    echo "fs_v = $&fs_v"
+  else
+    echo "fullscale: VOUT still moves by $&drift V over the last 2 us"
+  end
 end
 .endc
 

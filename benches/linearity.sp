@@ -40,14 +40,18 @@ xdut vdda 0 vddd 0 pd en code0 code1 code2 code3 code4 code5 code6 code7 vout vr
 cvout vout 0 2p
 cvref vref 0 1p
 
-* Relax the truncation error test so that the step doubles after every edge.
-* Only the settled end of each hold is used, and that is the DC solution.
-* A .dc sweep misses direct Newton at almost every code, because the kit's
-* PSP models have no voltage limiting and each code step flips latches.
-.option trtol=1e6
-.tran {hold} {256*hold}
+* Hold each code until it settles, with the truncation error test relaxed so
+* that the step doubles after each edge up to a 50 ns cap. Only the end of
+* each hold is read, where the output is the DC solution. A .dc sweep misses
+* direct Newton at every code, because the kit's PSP models have no voltage
+* limiting, and its gmin fallback restarts from zero at about 9 s a code.
+* Keep backward Euler and the step cap: without either the walk stops with a
+* timestep too small after a few dozen codes.
+.option klu trtol=1e6 maxord=1
+.tran {hold} {256*hold} 0 50n
 
 .control
+set noinit
 echo "linearity: walking 256 codes"
 run
 
