@@ -17,7 +17,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 
 # Regenerate the unit array and require the committed copy to match
 array: | build
-	$(PYTHON) scripts/gen_dac_array.py > build/dac_array.spice
+	$(PYTHON) scripts/gen_dac_array.py build/dac_array.spice
 	cmp build/dac_array.spice analog/dac_array.spice
 
 build:

@@ -32,11 +32,11 @@ def lines():
 def main():
     root = Path(__file__).resolve().parent.parent
     print("gen_dac_array: writing the unit array", flush=True)
-    target = root / "analog" / "dac_array.spice"
+    target = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else root / "analog" / "dac_array.spice"
     text = "\n".join(lines()) + "\n"
     target.write_text(text)
     units = sum(2 ** bit for bit in range(BITS))
-    print(f"gen_dac_array: wrote {units} units to {target.relative_to(root)}")
+    print(f"gen_dac_array: wrote {units} units to {target}")
     return 0
 
 
