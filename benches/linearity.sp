@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
-* code walk, one code a hold time
+* code walk, one code a hold
 * Bit b of a binary count is a square wave of period 2^(b+1) holds, so code k
 * is applied 10 ns after k holds and read at the end of its hold.
 .param hold=250n
@@ -45,8 +45,8 @@ cvref vref 0 1p
 * each hold is read, where the output is the DC solution. A .dc sweep misses
 * direct Newton at every code, because the kit's PSP models have no voltage
 * limiting, and its gmin fallback restarts from zero at about 9 s a code.
-* Keep backward Euler and the step cap: without either the walk stops with a
-* timestep too small after a few dozen codes.
+* Keep backward Euler, the step cap and the 1 ns edges, because without any
+* of them the walk stops with a timestep too small within the first 30 codes.
 .option klu trtol=1e6 maxord=1
 .tran {hold} {256*hold} 0 50n
 
