@@ -3,7 +3,6 @@ PATINA-REF function: code walk after READY
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param dc_mode=0
 .include $ROOT/benches/whole_circuit.inc
 
 * PD held for 5 us after the supply ramp

@@ -3,7 +3,6 @@ PATINA-REF supply currents, power-down entered three ways
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param dc_mode=0
 .include $ROOT/benches/whole_circuit.inc
 
 * PD entries: the supply ramp, from active at 43 us, 1 us after the release at 64.5 us

@@ -3,7 +3,6 @@ PATINA-REF wake-up at code 255
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param dc_mode=1
 .include $ROOT/benches/whole_circuit.inc
 
 * PD held for 5 us after the supply ramp
@@ -25,15 +24,10 @@ vcode7 code_in7 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 
-* take the final value from the DC operating point, active at code 255
-op
-let final = v(vout)
-wrdata wakeup_dc.dat final
-destroy all
-
 * power up with PD high, release, and run 30 us past the release
-alterparam dc_mode=0
-reset
+* The final value is the mean of the last microsecond, which the post-script
+* accepts only if the output has stopped moving over the last 10 us. An
+* operating point of the active top stalls for many minutes in the cold.
 tran 5n 37.5u 0 50n
 let pd = v(pd)
 let ready = v(ready)

@@ -6,15 +6,14 @@
 .option klu
 
 * supplies from 0 V, bench buffers on their own VDDD
-* An operating point takes the dc values: supplies up, PD gated low and EN
-* forced high, which gives the DC final value of the same circuit. A transient
-* starts from the pwl values at 0 s, with the supplies at 0 V.
-vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vddd vddd 0 dc {vddd} pwl(0 0 {ramp} {vddd})
-vbench vbench 0 dc {vddd} pwl(0 0 {ramp} {vddd})
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vddd})
+vbench vbench 0 pwl(0 0 {ramp} {vddd})
 
 * pin drivers with real edges
-vrun run 0 dc 0 pwl(0 0 {ramp} {vddd})
+* PD and EN reach the macro through kit AND and OR cells, as from the chip's
+* logic. Their second inputs only pass the signal.
+vrun run 0 pwl(0 0 {ramp} {vddd})
 xbuf_pd pd_buffered pd_in vbench 0 sg13g2_buf_1
 xgate_pd pd pd_buffered run vbench 0 sg13g2_and2_1
 xbuf_code0 code0 code_in0 vbench 0 sg13g2_buf_1
@@ -27,17 +26,13 @@ xbuf_code6 code6 code_in6 vbench 0 sg13g2_buf_1
 xbuf_code7 code7 code_in7 vbench 0 sg13g2_buf_1
 
 * 4 MHz clock
-* The clock reaches only the co-simulated sequencer, so it enters the bridge
-* with no buffer. It stays an analog source because a digital oscillator put
+* The clock is a pulse source through a kit buffer. A digital oscillator put
 * its events a rounding error away from the analog breakpoints, and the run
 * stopped with a time step too small where EN rose.
-vclock clk 0 pulse(0 {vddd} 0.1u 0.2n 0.2n 124.8n 250n)
+vclock clk_in 0 pulse(0 {vddd} 0.1u 0.2n 0.2n 124.8n 250n)
+xbuf_clk clk clk_in vbench 0 sg13g2_buf_1
 
 * sequencer in Icarus
-* A VVP simulation runs once in an ngspice session, so the operating point for
-* the DC final value (dc_mode = 1) is taken without it, and the transient
-* after alterparam and reset gets the sequencer.
-.if (dc_mode == 0)
 * One bridge threshold, because a level between two thresholds reads as an
 * unknown and then as a second clock edge in Verilog.
 .model to_digital adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
@@ -46,13 +41,9 @@ vclock clk 0 pulse(0 {vddd} 0.1u 0.2n 0.2n 124.8n 250n)
 abridge_in [clk pd] [clk_digital pd_digital] to_digital
 asequencer [clk_digital pd_digital] [en_digital ready_digital] sequencer
 abridge_out [en_digital ready_digital] [en_sequencer ready_sequencer] to_analog
-.else
-ven_sequencer en_sequencer 0 0
-vready_sequencer ready_sequencer 0 0
-.endif
 
 * sequencer outputs through kit cells on the macro's VDDD
-ven_force en_force 0 dc {vddd} pwl(0 0 1 0)
+ven_force en_force 0 0
 xgate_en en en_sequencer en_force vddd 0 sg13g2_or2_1
 xbuf_ready ready ready_sequencer vddd 0 sg13g2_buf_1
 xload_ready ready_load ready vbench 0 sg13g2_buf_1

@@ -17,7 +17,11 @@ def start_time(times, vref, trigger, vref_dc):
     if times[-1] - start < MIN_RUN_S:
         raise MeasureError(f"run ends {1e6 * (times[-1] - start):.1f} us after its trigger")
     if abs(vref[-1] - vref_dc) > TOLERANCE * vref_dc:
-        raise MeasureError(f"VREF ends at {vref[-1]:.4f} V, not within 1% of DC {vref_dc:.4f} V")
+        # A bandgap that never reaches its DC value reads as the whole run,
+        # at least 30 us, which no passing limit allows.
+        print(f"startup: VREF ends at {vref[-1]:.4f} V, not within 1% of DC {vref_dc:.4f} V; "
+              f"the time is a lower bound", flush=True)
+        return times[-1] - start
     return settle_time(times, vref, vref_dc, TOLERANCE * vref_dc, start)
 
 

@@ -1,15 +1,31 @@
 """Wake-up time from PD release to a settled output at code 255."""
 
-from .data import MeasureError, figure, read_table, run_dir, run_main
-from .settling import settle_time, value_at
+from .data import MeasureError, figure, run_dir, run_main
+from .settling import mean_over, settle_time, value_at
 from .wholecircuit import check_fullscale, first_release, load, ready_rise
 
 TOP_CODE = 255
 MIN_AFTER_RELEASE_S = 30e-6
+FINAL_WINDOW_S = 1e-6
+DRIFT_WINDOW_START_S = 10e-6
+DRIFT_LIMIT_LSB = 0.1
+
+
+def final_value(times, vout):
+    """Mean of the last microsecond, in the full-scale range and within 0.1 LSB of one 9 us earlier."""
+    end = times[-1]
+    final = mean_over(times, vout, end - FINAL_WINDOW_S, end)
+    check_fullscale(final)
+    earlier = mean_over(times, vout, end - DRIFT_WINDOW_START_S, end - DRIFT_WINDOW_START_S + FINAL_WINDOW_S)
+    drift_lsb = abs(final - earlier) / (final / TOP_CODE)
+    if drift_lsb > DRIFT_LIMIT_LSB:
+        raise MeasureError(f"VOUT still moves by {drift_lsb:.3f} LSB over the last "
+                           f"{1e6 * (DRIFT_WINDOW_START_S - FINAL_WINDOW_S):.0f} us")
+    return final
 
 
 def wake_time(times, vout, final, release, ready):
-    """Settling time to 0.5 LSB of the DC final value, which READY must not precede."""
+    """Settling time to 0.5 LSB of the final value, which READY must not precede."""
     band = 0.5 * final / TOP_CODE
     if times[-1] - release < MIN_AFTER_RELEASE_S:
         raise MeasureError(f"run ends {1e6 * (times[-1] - release):.1f} us after release")
@@ -23,18 +39,15 @@ def wake_time(times, vout, final, release, ready):
 
 
 def main():
-    folder = run_dir()
-    table = load(folder / "wakeup.dat")
-    dc = read_table(folder / "wakeup_dc.dat")
-    names = [key for key in dc if key != "scale"]
-    if len(dc[names[-1]]) != 1:
-        raise MeasureError("wakeup_dc.dat: expected one operating point")
-    final = dc[names[-1]][0]
-    check_fullscale(final)
+    table = load(run_dir() / "wakeup.dat")
+    times, vout = table["time"], table["vout"]
     release = first_release(table)
+    if times[-1] - release < MIN_AFTER_RELEASE_S:
+        raise MeasureError(f"run ends {1e6 * (times[-1] - release):.1f} us after release")
+    final = final_value(times, vout)
     ready = ready_rise(table, release)
-    settled = wake_time(table["time"], table["vout"], final, release, ready)
-    print(f"wakeup: DC final {final:.5f} V, READY {1e6 * (ready - release):.3f} us after release", flush=True)
+    settled = wake_time(times, vout, final, release, ready)
+    print(f"wakeup: final {final:.5f} V, READY {1e6 * (ready - release):.3f} us after release", flush=True)
     figure("ready_us", 1e6 * (ready - release))
     figure("wake_us", 1e6 * settled)
 

@@ -22,9 +22,8 @@ def wake_record(tau=1e-6, ready=READY, end=RELEASE + 32e-6):
     return record
 
 
-def write_wakeup(folder, record, final=1.0):
+def write_wakeup(folder, record):
     record.write(folder / "wakeup.dat")
-    write_table(folder / "wakeup_dc.dat", ["v(vout)"], [[final]])
 
 
 def figure(out, name):
@@ -69,18 +68,34 @@ def test_wake_time_is_known(run_folder, capsys, tau):
 
 
 def test_ready_before_settled_output_fails(run_folder):
-    write_wakeup(run_folder, wake_record(tau=4e-6))
+    write_wakeup(run_folder, wake_record(tau=4e-6, end=RELEASE + 50e-6))
     with pytest.raises(MeasureError, match="READY rose"):
         wakeup.main()
 
 
-def test_final_comes_from_dc_not_run_end(run_folder):
-    # The output still creeps at the end of the run, 3 mV under the DC value.
+def test_slow_tail_is_not_taken_as_final(run_folder):
+    # An 8 mV tail with a 10 us time constant, as seen at 16.6 us after the
+    # release, is still 2 mV off at the end of the run and must not be final.
     record = wake_record()
-    record.offset = -0.003
-    write_wakeup(run_folder, record, final=1.0)
-    with pytest.raises(MeasureError, match="outside"):
+    base = record.row
+
+    def row(t):
+        values = base(t)
+        if t > RELEASE:
+            values[7] -= 0.008 * math.exp(-(t - RELEASE - 16.6e-6) / 10e-6)
+        return values
+    record.row = row
+    write_wakeup(run_folder, record)
+    with pytest.raises(MeasureError, match="still moves"):
         wakeup.main()
+
+
+def test_final_is_the_mean_of_the_last_microsecond():
+    times = [index * 1e-7 for index in range(401)]
+    vout = [1.0 + (0.0002 if t > 39.5e-6 else 0.0) for t in times]
+    assert wakeup.final_value(times, vout) == pytest.approx(1.0001, abs=2e-5)
+    with pytest.raises(MeasureError, match="still moves"):
+        wakeup.final_value(times, [1.0 + 0.01 * t / 40e-6 for t in times])
 
 
 def test_short_run_fails(run_folder):
@@ -90,7 +105,9 @@ def test_short_run_fails(run_folder):
 
 
 def test_dead_output_fails(run_folder):
-    write_wakeup(run_folder, wake_record(), final=0.0)
+    record = wake_record()
+    record.code_steps = [(0, 0)]
+    write_wakeup(run_folder, record)
     with pytest.raises(MeasureError, match="code 255"):
         wakeup.main()
 
