@@ -5,8 +5,12 @@ The plan was reviewed before any design work by reviewers who had no part in
 it and worked from the specification and the plan alone, by reading and hand
 calculation. Each finding below has its failing case, its severity, the fix
 that the design carries, and the test or run that covers it. A second reading
-of the plan added the cases R1 to R4. Where the covering test is later work, the
-item stands in ``signoff/pending``.
+of the plan added the cases R1 to R4. The changes made while the first whole
+circuit was built (linearity as a transient walk, full scale from a
+whole-circuit run, the wake-up final value, the sequencer clock, the gated PD
+shifter and the supply-bench timing) were reviewed the same way, which gave C1
+to C7. Where the covering test is later work, the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +81,10 @@ item stands in ``signoff/pending``.
      - Linearity as a transient costs 5 to 13 minutes a sample, and 40 us
        whole-circuit runs 4 to 8 minutes each.
      - medium
-     - Linearity runs as 256 DC operating points a sample. Whole-circuit
-       runs last 32 to 38 us, and the supply run 87 us.
+     - Whole-circuit runs last 28 to 38 us, and the supply run 87 us.
+       Linearity was built as 256 DC points but missed Newton at every code
+       (about 9 s a code), so it is one transient walk of 250 ns a code, 3.4
+       to 4 minutes a sample.
      - Wall times of one linearity sample and one whole-circuit run are in
        the README.
    * - DR8
@@ -162,3 +168,63 @@ item stands in ``signoff/pending``.
        that value.
      - ``measure/startup.py``; ``tests/test_startup.py`` holds a bandgap
        stuck at 20 mV, which must fail.
+   * - C1
+     - The wake-up final value came from an operating point of the active top,
+       which stalls for many minutes at ss_cold, and a failed operating point
+       turns into a transient one with latches at mid-rail.
+     - high
+     - The operating point is gone. The final value is the mean of the last
+       microsecond of a run that lasts at least 30 us past the release, and
+       no figure is printed unless it matches the mean 9 us earlier within
+       0.1 LSB and lies in 0.96 to 1.04 V. An 8 mV tail with a 10 us time
+       constant (case R1) is still 2 mV off at the end and fails this test.
+     - ``measure/wakeup.py``; ``tests/test_wholecircuit.py`` holds the slow
+       tail, which must fail.
+   * - C2
+     - CI no longer fits the 30-minute aim: 30 linearity samples cost about
+       110 CPU-minutes, and the whole-circuit transients total about 690 us
+       of simulated time against the 250 us planned.
+     - high
+     - Not fixed in this step. The wall time of the whole CI run is recorded
+       in the README, and the budget is to be redone from it.
+     - README, CI wall time; ``signoff/pending`` row ``ci_time``.
+   * - C3
+     - The model bench, when it is built, must not take its transistor full
+       scale from the stalling operating point.
+     - medium
+     - The model bench will use the same whole-circuit full-scale run as the
+       fullscale bench.
+     - Later work, row model_fullscale in ``signoff/pending``.
+   * - C4
+     - The series pull-down of the PD shifter sinks about 45% of the current
+       of one device at ss, -40 C, with VDDD 1.08 V against VDDA 3.6 V, and
+       might no longer flip the latch.
+     - medium
+     - Both series devices are twice the width of the other pull-down. The
+       level-shifter bench flips at ss_cold with VDDA 3.6 V (2.9 ns) and
+       3.0 V (3.2 ns).
+     - Rows level_shifter_flips and level_shifter_vddd_loss at both VDDA ends.
+       A DC sweep of VDDD for the flip point is later work.
+   * - C5
+     - The transient linearity walk was checked against 1 us holds only on
+       codes 0 to 15, with the same relaxed integration, so a major carry
+       that has not settled, or ringing damped by backward Euler, would not
+       show.
+     - low
+     - Not yet checked. One sample is to be rerun with default integration
+       and 1 us holds at the major carries.
+     - Later work, ``signoff/pending`` row ``linearity_walk_check``.
+   * - C6
+     - The kit buffer on the clock was dropped together with the digital
+       oscillator.
+     - low
+     - The clock is a pulse source through a kit buffer on the bench VDDD.
+     - Whole-circuit benches.
+   * - C7
+     - The subcircuit named bandgap_core leaves out the error amplifier and
+       the start-up cell, so the drawn cell is open, and the loop bench
+       simulates the schematic pieces even once the core is drawn.
+     - low
+     - The cell ``bandgap`` (core, amplifier and start-up) is the one to be
+       drawn and extracted. loop_bandgap's figure is from the schematic.
+     - Later work with the layout, ``signoff/pending`` row ``bandgap_layout``.
