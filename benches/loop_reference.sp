@@ -28,6 +28,10 @@ xres vset vout 0 dac_resistors
 xarray vdda vbp vbc 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda vout 0 dac_array
 cout vout 0 2p
 
+* KLU, because the default solver spends over half an hour in the operating
+* point at ss_cold where KLU needs 5 s
+.option klu
+
 .control
 * inject voltage, then current
 ac dec 40 100 1g

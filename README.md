@@ -52,7 +52,11 @@ item stands in `signoff/pending`.
 | `make function` | builds the sequencer for co-simulation and runs the whole circuit at tt, then prints its table |
 | `make ci` | what CI runs: builds from source, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-WALL_TIMES
+CI runs on 8 cores. One linearity sample, a transient walk through the 256
+codes, takes 3.4 to 4 minutes at tt, and one whole-circuit run (wakeup at
+ss_cold, 37.5 us) takes 9 minutes 19 seconds, each on one core (signoff sim,
+schematic). The whole CI run took CI_MINUTES, beyond the 30-minute aim, and
+this stands in `signoff/pending`.
 
 ## Pins
 
