@@ -34,11 +34,31 @@ simulation for the flattest VREF from -40 to 125 C on this kit's npn13G2.
 
 ## Results
 
-The figures come from `signoff run signoff/patina.toml` on the schematic with
-estimated wire loads (no block is drawn yet), in
-build/signoff/patina/spec/table.md.
+The figures come from the run logs of `.ci/run` on a clean clone
+(`signoff run signoff/patina.toml`, build/signoff/patina/spec/), on the
+schematic with estimated wire loads, since no block is drawn yet. That run
+used the reference-loop bench before it was given KLU, so its ss_cold point
+timed out; the figure given for it is from `signoff sim` of the current bench.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| vref_tc, box TC at 3.0 and 3.6 V | at most 60 ppm/C | 11.5 | 25.5 | 10.3 | met on the schematic |
+| vref_sigma, 30 samples | at most 15 mV | 10.9 mV (mean 1.0448 V) | | | met on the schematic |
+| vref_startup | at most 25 us | 2.17 | 3.17 | 1.60 | met on the schematic |
+| bandgap_loop_pm | at least 45 deg | 67.4 | 72.2 | 62.6 | met on the schematic |
+| reference_loop_pm | at least 45 deg | 77.9 | 83.3 (signoff sim) | 71.9 | met on the schematic |
+| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | 0.9984 to 1.0005 | 1.0025 to 1.0074 | 0.9959 to 0.9971 | met on the schematic |
+| inl, 30 samples | at most 1.0 LSB | 0.103 in 14 samples | | | open: 16 samples stopped |
+| dnl_stretch, 30 samples | at most 0.25 LSB | 0.188 in 14 samples | | | stretch |
+| function_typical, function_corners | at most 1 LSB | 0.00053 | 0.00054 | 0.0017 | met on the schematic |
+| wakeup | at most 25 us | 16.41 | 16.42 | 16.40 | met on the schematic |
+| pd_current | at most 0.5 uA | | | 0.091 | met on the schematic |
+| active_current | at most 0.65 mA | 0.351 | | | met on the schematic |
+| digital_leakage | reported | 0.0007 uA | | 0.18 uA | reported |
+| model_fullscale, logic, flow rows | | | | | not built yet |
+
+READY rises 16.60 us after the PD release at every corner, after VOUT has
+settled to 0.5 LSB.
 
 ## Commands
 
@@ -55,8 +75,8 @@ item stands in `signoff/pending`.
 CI runs on 8 cores. One linearity sample, a transient walk through the 256
 codes, takes 3.4 to 4 minutes at tt, and one whole-circuit run (wakeup at
 ss_cold, 37.5 us) takes 9 minutes 19 seconds, each on one core (signoff sim,
-schematic). The whole CI run took CI_MINUTES, beyond the 30-minute aim, and
-this stands in `signoff/pending`.
+schematic). The whole CI run had not finished after 55 minutes, far
+beyond the 30-minute aim, and this stands in `signoff/pending`.
 
 ## Pins
 
