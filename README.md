@@ -75,7 +75,7 @@ item stands in `signoff/pending`.
 CI runs on 8 cores. One linearity sample, a transient walk through the 256
 codes, takes 3.4 to 4 minutes at tt, and one whole-circuit run (wakeup at
 ss_cold, 37.5 us) takes 9 minutes 19 seconds, each on one core (signoff sim,
-schematic). The whole CI run had not finished after 55 minutes, far
+schematic). The whole CI run took 56 minutes (341 CPU-minutes), far
 beyond the 30-minute aim, and this stands in `signoff/pending`.
 
 ## Pins
