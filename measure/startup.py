@@ -25,7 +25,7 @@ def start_time(times, vref, trigger, vref_dc):
     return settle_time(times, vref, vref_dc, TOLERANCE * vref_dc, start)
 
 
-def _two_columns(path):
+def _run_columns(path):
     table = read_table(path)
     names = [key for key in table if key != "scale"]
     if len(names) != 3:
@@ -43,7 +43,7 @@ def main():
     print(f"startup: DC VREF {vref_dc:.5f} V", flush=True)
     times = {}
     for run in ("ramp", "release"):
-        time_axis, vref, trigger = _two_columns(folder / f"startup_{run}.dat")
+        time_axis, vref, trigger = _run_columns(folder / f"startup_{run}.dat")
         times[run] = start_time(time_axis, vref, trigger, vref_dc)
         print(f"startup: {run} {1e6 * times[run]:.3f} us", flush=True)
     figure("start_us", 1e6 * max(times.values()))

@@ -44,9 +44,9 @@ def main():
     entries = power_down_entries(table)
     if len(entries) != 3:
         raise MeasureError(f"expected three power-down entries, found {len(entries)}")
+    half = logic_level(table) / 2
     leaves = []
     for entry in entries:
-        half = logic_level(table) / 2
         leave = crossing(times, table["pd"], half, start=entry, rising=False)
         leaves.append(leave if leave is not None else times[-1])
 

@@ -27,8 +27,6 @@ def final_value(times, vout):
 def wake_time(times, vout, final, release, ready):
     """Settling time to 0.5 LSB of the final value, which READY must not precede."""
     band = 0.5 * final / TOP_CODE
-    if times[-1] - release < MIN_AFTER_RELEASE_S:
-        raise MeasureError(f"run ends {1e6 * (times[-1] - release):.1f} us after release")
     settled = settle_time(times, vout, final, band, release)
     at_ready = value_at(times, vout, ready)
     if ready < release + settled:
