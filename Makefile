@@ -1,12 +1,13 @@
 # PATINA-REF build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array function test signoff ci clean
+.PHONY: all rtl array layout layout-rules layout-plot function test signoff ci clean
 
-all: rtl array
+all: rtl array layout
 
 # Build the sequencer for d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -22,6 +23,20 @@ array: | build
 
 build:
 	mkdir -p build
+
+# Draw the bandgap core with the kit's cells
+layout: build/layout/bandgap.gds
+
+build/layout/bandgap.gds: scripts/layout_bandgap.py
+	$(PYTHON_EXE) scripts/layout_bandgap.py $@
+
+# Run the own layout rules on the drawn core
+layout-rules: layout
+	$(PYTHON) scripts/own_rules.py build/layout/bandgap.gds bandgap build/layout/own_rules.lyrdb
+
+# Redraw the layout picture in doc/
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/bandgap.gds doc/bandgap_layout.png
 
 # Run the main job: the whole circuit at the typical corner
 function: rtl
@@ -41,7 +56,7 @@ signoff: rtl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: all test signoff
+ci: all test layout-rules signoff
 
 clean:
 	rm -rf build
