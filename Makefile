@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout layout-rules layout-plot function test signoff ci clean
+.PHONY: all rtl array layout layout-rules layout-plot function crossings test signoff ci clean
 
 all: rtl array layout
 
@@ -42,6 +42,13 @@ layout-plot: layout
 function: rtl
 	$(SIGNOFF) sim signoff/patina.toml function --corner tt --samples 0
 	cat build/signoff/patina.sim.function/spec/table.md
+
+# Run each block's shortest benches at the crossings of the ranges, outside CI
+CROSSING_BENCHES := bandgap startup loop_bandgap loop_reference fullscale level_shifter switch_driver
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_hot,ff_cold,ss_mos_bcs,ff_mos_wcs
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
 
 # Test the measurement code
 test:
