@@ -118,7 +118,7 @@ TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.3
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.4
-BLOCK_X = 70.0
+BLOCK_GAP = 3.0
 
 
 class Layout:
@@ -354,9 +354,13 @@ def draw_trunks(lay):
     for net, y, *_ in lay.lines:
         heights.setdefault(net, set()).add(round(y, 3))
     trunked = sorted(net for net in heights if len(heights[net]) > 1 or net in PORTS)
-    x_of = {net: 2.0 + index * TRUNK_PITCH for index, net in enumerate(trunked)}
-    if 2.0 + len(trunked) * TRUNK_PITCH > BLOCK_X - 3.0:
-        raise SystemExit(f"layout: {len(trunked)} trunks do not fit left of the blocks")
+    x_of = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+
+    # Move the blocks right of the trunks.
+    shift = len(trunked) * TRUNK_PITCH + BLOCK_GAP
+    lay.top.transform(pya.DTrans(pya.DVector(shift, 0)))
+    lay.lines = [(net, y, x1 + shift, x2 + shift) for net, y, x1, x2 in lay.lines]
+    print(f"layout: {len(trunked)} trunks", flush=True)
 
     # merge the pieces of each track
     merged = {}
@@ -385,22 +389,22 @@ def main():
     lay = Layout()
 
     print("layout: npn array", flush=True)
-    y = draw_npn_array(lay, BLOCK_X, 0.0)
+    y = draw_npn_array(lay, 0.0, 0.0)
 
     print("layout: R1 and R2", flush=True)
-    top, _ = draw_resistors(lay, BLOCK_X, y + 5.0)
+    top, _ = draw_resistors(lay, 0.0, y + 5.0)
 
     print("layout: nulling resistor", flush=True)
-    y = draw_nulling_resistor(lay, BLOCK_X, top + 4.0)
+    y = draw_nulling_resistor(lay, 0.0, top + 4.0)
 
     print("layout: MOS rows", flush=True)
     for devices in MOS_ROWS:
         sd_count = len({n for d in devices for n in (d[5], d[7])}) + 1
         base = y + 2.0 + sd_count * TRACK_PITCH
-        y, _ = draw_mos_row(lay, devices, BLOCK_X, base)
+        y, _ = draw_mos_row(lay, devices, 0.0, base)
 
     print("layout: Miller capacitor", flush=True)
-    draw_miller_cap(lay, BLOCK_X + 10.0, y + 3.0)
+    draw_miller_cap(lay, 10.0, y + 3.0)
 
     print("layout: trunks", flush=True)
     draw_trunks(lay)
