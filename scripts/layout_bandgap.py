@@ -109,8 +109,12 @@ MOS_ROWS = [
     ],
 ]
 
-# Miller capacitor and nulling resistor
-CAP_SIZE = 20.0
+# MIM capacitors: (instance, side in um, top plate, bottom plate)
+CAPS = [
+    ("XCC", 20.0, "first", "comp"),
+]
+
+# nulling resistor
 NULLING_LENGTH = 40.0
 
 TRACK_PITCH = 0.8
@@ -334,18 +338,25 @@ def draw_mos_row(lay, devices, x0, y0):
     return (max(gate_tracks.values()) + 0.8, min(sd_tracks.values()) - 0.8)
 
 
-def draw_miller_cap(lay, x0, y0):
-    cap = lay.pcell("cmim", w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")
-    lay.place(cap, x0, y0)
-    # Keep both via stacks clear of the MIM edge.
-    bottom = lay.pcell("via_stack", b_layer="Metal2", t_layer="Metal5")
-    lay.place(bottom, x0 + 1.0, y0 - 2.0)
-    lay.top.shapes(lay.layout.layer(67, 0)).insert(pya.DBox(x0 + 0.5, y0 - 2.4, x0 + 1.5, y0 - 0.3))
-    lay.track("comp", y0 - 2.0, x0 + 1.0, x0 + 1.0)
-    plate = lay.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1")
-    lay.place(plate, x0 - 3.0, y0 + CAP_SIZE / 2)
-    lay.top.shapes(lay.layout.layer(126, 0)).insert(pya.DBox(x0 - 4.0, y0 + CAP_SIZE / 2 - 1.0, x0 + 1.0, y0 + CAP_SIZE / 2 + 1.0))
-    lay.track("first", y0 + CAP_SIZE / 2, x0 - 3.0, x0 - 3.0)
+def draw_caps(lay, x0, y0):
+    """MIM capacitors side by side, each joined at its own heights so that their tracks never meet."""
+    x = x0
+    for index, (_, size, top_net, bottom_net) in enumerate(CAPS):
+        cap = lay.pcell("cmim", w=f"{size}u", l=f"{size}u")
+        lay.place(cap, x, y0)
+
+        # bottom plate, Metal5, through a stack below the MIM edge
+        y_bottom = y0 - 2.0 - 1.2 * index
+        lay.place(lay.pcell("via_stack", b_layer="Metal2", t_layer="Metal5"), x + 1.0, y_bottom)
+        lay.top.shapes(lay.layout.layer(67, 0)).insert(pya.DBox(x + 0.5, y_bottom - 0.4, x + 1.5, y0 - 0.3))
+        lay.track(bottom_net, y_bottom, x + 1.0, x + 1.0)
+
+        # top plate, TopMetal1, through a stack left of the cap
+        y_top = y0 + 3.0 + 2.5 * index
+        lay.place(lay.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), x - 3.0, y_top)
+        lay.top.shapes(lay.layout.layer(126, 0)).insert(pya.DBox(x - 4.0, y_top - 1.0, x + 1.0, y_top + 1.0))
+        lay.track(top_net, y_top, x - 3.0, x - 3.0)
+        x += size + 8.0
 
 
 def draw_trunks(lay):
@@ -403,8 +414,8 @@ def main():
         base = y + 2.0 + sd_count * TRACK_PITCH
         y, _ = draw_mos_row(lay, devices, 0.0, base)
 
-    print("layout: Miller capacitor", flush=True)
-    draw_miller_cap(lay, 10.0, y + 3.0)
+    print("layout: MIM capacitors", flush=True)
+    draw_caps(lay, 10.0, y + 3.0 + 1.2 * len(CAPS))
 
     print("layout: trunks", flush=True)
     draw_trunks(lay)
