@@ -27,6 +27,19 @@ XM6 OUT pbias VDDA VDDA sg13_hv_pmos w=8u l=5u ng=1 $ 5 uA into the core gate li
 XCC first comp cap_cmim w=20u l=20u $ 0.6 pF gives about 70 degrees and a quick recovery at start-up
 XRZ comp OUT VSSA rppd w=0.5u l=40u b=0 $ 21 kOhm moves the right-half-plane zero out near 16 MHz
 
+* supply-ramp cancellation
+* OUT follows VDDA, so a supply ramp drives a current through XCC into first. XCS takes the same
+* current from VDDA and XMN2 draws it out of first again. Both devices carry no current in steady state.
+XCS VDDA ramp cap_cmim w=20u l=20u $ matches XCC
+XMN1 ramp ramp VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1
+XMN2 first ramp VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1
+
+* first-stage clamp
+* The injector pulls OUT down faster than the first stage can follow, and the Miller capacitor
+* then drags the first stage below ground. The follower holds it a little under the level
+* at which XM5 conducts, once the core conducts, so the amplifier takes over quickly at release.
+XMCL VDDA BIAS first VSSA sg13_hv_nmos w=10u l=1u ng=1 $ wide, so first waits just under XM5's threshold, yet off by its body effect in normal operation
+
 * estimated wire load
 XCW1 first VSSA cparasitic c=10f
 

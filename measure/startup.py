@@ -1,4 +1,4 @@
-"""Bandgap start-up time, supply ramp and PD release."""
+"""Bandgap start-up time, overshoot and injector releases."""
 
 from .data import MeasureError, figure, read_table, run_dir, run_main
 from .settling import midpoint_crossing, settle_time
@@ -7,6 +7,9 @@ VREF_LOW = 1.0
 VREF_HIGH = 1.15
 TOLERANCE = 0.01
 MIN_RUN_S = 30e-6
+SUPPLY_FLOOR = 1.0
+RELEASED = "v(xbg.xstart.released)"
+TRIGGERS = {"ramp": "v(vdda)", "release": "v(pdb_hv)"}
 
 
 def start_time(times, vref, trigger, vref_dc):
@@ -25,12 +28,57 @@ def start_time(times, vref, trigger, vref_dc):
     return settle_time(times, vref, vref_dc, TOLERANCE * vref_dc, start)
 
 
-def _run_columns(path):
-    table = read_table(path)
-    names = [key for key in table if key != "scale"]
-    if len(names) != 3:
-        raise MeasureError(f"{path.name}: expected time, VREF and a trigger")
-    return table[names[0]], table[names[1]], table[names[2]]
+def final_value(vref, vref_dc):
+    """The run's last VREF once it lies within 1% of DC, else the DC value."""
+    if abs(vref[-1] - vref_dc) <= TOLERANCE * vref_dc:
+        return vref[-1]
+    return vref_dc
+
+
+def overshoot_pct(vref, final):
+    """Peak of VREF above its final value, in percent of that value.
+
+    A reference that never starts is held to its DC value and reads about
+    -100 %, which no limit on the overshoot passes.
+    """
+    if final <= 0:
+        raise MeasureError(f"final VREF {final:.4f} V is not positive")
+    return 100 * (max(vref) - final) / final
+
+
+def release_count(released, vdda):
+    """Rising crossings of the released node through half the supply.
+
+    Samples below SUPPLY_FLOOR are skipped, since no device of the start-up
+    cell conducts there. The latch counts as armed until then, so one that
+    powers up released counts as a release.
+    """
+    if len(released) != len(vdda):
+        raise MeasureError("released node and supply differ in length")
+    if max(vdda) < SUPPLY_FLOOR:
+        raise MeasureError(f"supply never reaches {SUPPLY_FLOOR} V")
+    count = 0
+    was_released = False
+    for node, supply in zip(released, vdda):
+        if supply < SUPPLY_FLOOR:
+            continue
+        now_released = node > 0.5 * supply
+        if now_released and not was_released:
+            count += 1
+        was_released = now_released
+    return count
+
+
+def worst_overshoot(overshoots):
+    """The lowest negative reading (a run that never settled), else the largest overshoot."""
+    overshoots = list(overshoots)
+    unsettled = [value for value in overshoots if value < 0]
+    return min(unsettled) if unsettled else max(overshoots)
+
+
+def worst_count(counts):
+    """The count farthest from exactly one release, the larger on a tie."""
+    return max(counts, key=lambda count: (abs(count - 1), count))
 
 
 def main():
@@ -41,12 +89,25 @@ def main():
         raise MeasureError("startup_dc.dat: expected one operating point")
     vref_dc = dc[names[-1]][0]
     print(f"startup: DC VREF {vref_dc:.5f} V", flush=True)
-    times = {}
-    for run in ("ramp", "release"):
-        time_axis, vref, trigger = _run_columns(folder / f"startup_{run}.dat")
-        times[run] = start_time(time_axis, vref, trigger, vref_dc)
+
+    tables, times = {}, {}
+    for run, trigger in TRIGGERS.items():
+        table = read_table(folder / f"startup_{run}.dat", ["v(vref)", trigger, "v(vdda)", RELEASED])
+        tables[run] = table
+        times[run] = start_time(table["scale"], table["v(vref)"], table[trigger], vref_dc)
         print(f"startup: {run} {1e6 * times[run]:.3f} us", flush=True)
     figure("start_us", 1e6 * max(times.values()))
+
+    overshoots, counts = {}, {}
+    for run, table in tables.items():
+        overshoots[run] = overshoot_pct(table["v(vref)"], final_value(table["v(vref)"], vref_dc))
+        counts[run] = release_count(table[RELEASED], table["v(vdda)"])
+        print(f"startup: {run} peak {max(table['v(vref)']):.4f} V ({overshoots[run]:.2f}% over), "
+              f"{counts[run]} releases", flush=True)
+
+    # Round to 0.001 %, far below what the simulator resolves, so a flat start prints 0.
+    figure("overshoot_pct", round(worst_overshoot(overshoots.values()), 3))
+    figure("releases", worst_count(counts.values()))
 
 
 if __name__ == "__main__":
