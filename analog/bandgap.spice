@@ -177,13 +177,6 @@ XQ3_7 q3 q3 VSSA VSSA npn13G2 Nx=1 selft=0
 XQ3_8 q3 q3 VSSA VSSA npn13G2 Nx=1 selft=0
 XQ3_9 q3 q3 VSSA VSSA npn13G2 Nx=1 selft=0
 
-* estimated wire loads
-XCW1 VBP VSSA cparasitic c=50f
-XCW2 vbc VSSA cparasitic c=20f
-XCW3 VA VSSA cparasitic c=20f
-XCW4 VB VSSA cparasitic c=20f
-XCW5 VREF VSSA cparasitic c=30f
-
 * power-down
 XMP1 VBP PDB_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 $ turns every mirror leg off
 XMP2 vbc PDB_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 $ turns the cascodes off

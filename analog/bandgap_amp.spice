@@ -40,9 +40,6 @@ XMN2 first ramp VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1
 * at which XM5 conducts, once the core conducts, so the amplifier takes over quickly at release.
 XMCL VDDA BIAS first VSSA sg13_hv_nmos w=10u l=1u ng=1 $ wide, so first waits just under XM5's threshold, yet off by its body effect in normal operation
 
-* estimated wire load
-XCW1 first VSSA cparasitic c=10f
-
 * power-down
 XMI1 pdb PD_HV VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 $ local complement of PD_HV
 XMI2 pdb PD_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1

@@ -19,6 +19,13 @@ xstart vdda 0 vbp vref pd_hv bandgap_startup
 vinj vbp amp_out dc 0 ac 0 pulse(0 5m 2u 10n 10n 1 2)
 iinj 0 vbp dc 0 ac 0
 
+* wire loads of the drawn core on the nets that the pieces bring out, from its extraction
+xwire_vbp vbp 0 cparasitic c=125f
+xwire_va va 0 cparasitic c=121f
+xwire_vb vb 0 cparasitic c=84f
+xwire_vref vref 0 cparasitic c=53f
+xwire_bias ib_amp 0 cparasitic c=71f
+
 * next stage
 xcl vref 0 cap_cmim w=25.8u l=25.8u
 xnr ib_ref ib_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1

@@ -55,6 +55,9 @@ MOS_ROWS = [
         ("XM3", "n", 4, 10, 1, "diode", "diode", "VSSA"),
         ("XM4", "n", 4, 10, 1, "first", "diode", "VSSA"),
         ("XM5", "n", 8, 10, 2, "VBP", "first", "VSSA"),
+        ("XMN1", "n", 2, 2, 1, "ramp", "ramp", "VSSA"),
+        ("XMN2", "n", 2, 2, 1, "first", "ramp", "VSSA"),
+        ("XMCL", "n", 10, 1, 1, "VDDA", "ib_amp", "first"),
         ("XAMP_MP1", "n", 0.5, 0.5, 1, "ib_amp", "PD_HV", "VSSA"),
         ("XAMP_MP3", "n", 0.5, 0.5, 1, "first", "PD_HV", "VSSA"),
         ("XAMP_MI2", "n", 0.5, 0.5, 1, "pdb", "PD_HV", "VSSA"),
@@ -63,9 +66,14 @@ MOS_ROWS = [
         ("XMD", "n", 2, 4, 1, "vbc", "vbc", "cut"),
         ("XMP3", "n", 2, 0.5, 1, "cut", "PDB_HV", "VSSA"),
         ("XMP4", "n", 0.5, 1, 1, "VREF", "PD_HV", "VSSA"),
-        ("XSTART_MS2", "n", 1, 2, 1, "kick", "VREF", "VSSA"),
-        ("XSTART_MK", "n", 0.3, 10, 1, "VBP", "kick", "VSSA"),
+        ("XSTART_MS2", "n", 20, 0.5, 2, "low", "VREF", "VSSA"),
+        ("XSTART_MR", "n", 1, 2, 1, "kick", "VREF", "VSSA"),
+        ("XSTART_ML3", "n", 0.5, 0.5, 1, "kick", "released", "VSSA"),
+        ("XSTART_ML6", "n", 0.5, 0.5, 1, "released", "kick", "VSSA"),
+        ("XSTART_MA", "n", 1, 0.5, 1, "released", "low", "VSSA"),
         ("XSTART_MP1", "n", 0.5, 0.5, 1, "kick", "PD_HV", "VSSA"),
+        ("XSTART_MK", "n", 0.3, 10, 1, "VBP", "kick", "inject"),
+        ("XSTART_MK2", "n", 0.3, 10, 1, "inject", "VDDA", "VSSA"),
     ],
     [
         ("XMS1", "p", 8, 5, 1, "s1", "VBP", "VDDA"),
@@ -91,14 +99,21 @@ MOS_ROWS = [
         ("XMP2", "p", 1, 0.5, 1, "vbc", "PDB_HV", "VDDA"),
         ("XAMP_MI1", "p", 0.5, 0.5, 1, "pdb", "PD_HV", "VDDA"),
         ("XAMP_MP2", "p", 0.5, 0.5, 1, "pbias", "pdb", "VDDA"),
-        ("XSTART_MS1_1", "p", 0.3, 10, 1, "sense_1", "PD_HV", "VDDA"),
-        ("XSTART_MS1_2", "p", 0.3, 10, 1, "sense_2", "PD_HV", "sense_1"),
-        ("XSTART_MS1_3", "p", 0.3, 10, 1, "sense_3", "PD_HV", "sense_2"),
+    ],
+    # start-up sense chain and latch pull-ups
+    [
+        ("XSTART_MS1_1", "p", 0.3, 10, 1, "sense_1", "VSSA", "VDDA"),
+        ("XSTART_MS1_2", "p", 0.3, 10, 1, "sense_2", "VSSA", "sense_1"),
+        ("XSTART_MS1_3", "p", 0.3, 10, 1, "sense_3", "VSSA", "sense_2"),
+        ("XSTART_MS1_4", "p", 0.3, 10, 1, "sense_4", "VSSA", "sense_3"),
+        ("XSTART_MS1_5", "p", 0.3, 10, 1, "sense_5", "VSSA", "sense_4"),
     ],
     [
-        ("XSTART_MS1_4", "p", 0.3, 10, 1, "sense_4", "PD_HV", "sense_3"),
-        ("XSTART_MS1_5", "p", 0.3, 10, 1, "sense_5", "PD_HV", "sense_4"),
-        ("XSTART_MS1_6", "p", 0.3, 10, 1, "kick", "PD_HV", "sense_5"),
+        ("XSTART_MS1_6", "p", 0.3, 10, 1, "low", "VSSA", "sense_5"),
+        ("XSTART_ML1", "p", 0.3, 10, 1, "kick_1", "PD_HV", "VDDA"),
+        ("XSTART_ML2", "p", 0.3, 10, 1, "kick", "released", "kick_1"),
+        ("XSTART_ML4", "p", 0.3, 10, 1, "released_1", "PD_HV", "VDDA"),
+        ("XSTART_ML5", "p", 0.3, 10, 1, "released", "kick", "released_1"),
     ],
     # input pair as a common centroid, A B B A
     [
@@ -112,6 +127,8 @@ MOS_ROWS = [
 # MIM capacitors: (instance, side in um, top plate, bottom plate)
 CAPS = [
     ("XCC", 20.0, "first", "comp"),
+    ("XCS", 20.0, "VDDA", "ramp"),
+    ("XCL", 10.0, "low", "VDDA"),
 ]
 
 # nulling resistor
