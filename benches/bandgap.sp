@@ -28,7 +28,7 @@ save v(xbg.xstart.kick) v(xbg.xstart.released) v(xbg.xstart.low)
 
 * power up at 27 C
 option temp=27
-tran 10n 20u
+tran 10n 8u
 let last = length(time) - 1
 let supply = v(vdda)[last]
 let vref_end = v(vref)[last]
@@ -56,11 +56,11 @@ alterparam n_low=$&low_end
 
 * sweep out from 27 C to each end, each from the power-up state
 reset
-dc temp 27 -40 -0.5
+dc temp 27 -40 -1
 meas dc vref_v find v(vref) at=27
 wrdata tc_cold.dat v(vref)
 reset
-dc temp 27 125 0.5
+dc temp 27 125 1
 wrdata tc_hot.dat v(vref)
 .endc
 .end

@@ -29,13 +29,16 @@ alterparam v0=0
 alterparam pd=0
 reset
 tran 10n 35u
-wrdata startup_ramp.dat v(vref) v(vdda) v(xbg.xstart.released)
+* Name the latch node here, since an extracted core renames the probe.
+let released = v(xbg.xstart.released)
+wrdata startup_ramp.dat v(vref) v(vdda) released
 
 * supply ramp with PD high, PD released at 8 us
 alterparam v0=0
 alterparam pd=1
 reset
 tran 10n 41u
-wrdata startup_release.dat v(vref) v(pdb_hv) v(vdda) v(xbg.xstart.released)
+let released = v(xbg.xstart.released)
+wrdata startup_release.dat v(vref) v(pdb_hv) v(vdda) released
 .endc
 .end

@@ -8,7 +8,7 @@ VREF_HIGH = 1.15
 TOLERANCE = 0.01
 MIN_RUN_S = 30e-6
 SUPPLY_FLOOR = 1.0
-RELEASED = "v(xbg.xstart.released)"
+RELEASED = "released"
 TRIGGERS = {"ramp": "v(vdda)", "release": "v(pdb_hv)"}
 
 

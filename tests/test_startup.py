@@ -219,7 +219,7 @@ def test_main_fails_without_released_node(run_folder):
     times, vref, vdda = run(settling(1.06, 1e-6, 1e-6), supply_ramp)
     write_table(run_folder / "startup_ramp.dat", ["time", "v(vref)", "v(vdda)"],
                 zip(times, vref, vdda))
-    with pytest.raises(MeasureError, match="no column v\\(xbg.xstart.released\\)"):
+    with pytest.raises(MeasureError, match="no column released"):
         startup.main()
 
 
