@@ -24,14 +24,26 @@ XU14 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
 XU15 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
 XU16 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
 
-* cascode bias
-XMC0 IB_CAS IB_CAS VSSA VSSA sg13_hv_nmos w=2u l=4u ng=1 $ takes the 5 uA input
-XMC1 VBC IB_CAS VSSA VSSA sg13_hv_nmos w=2u l=4u ng=1 $ 1:1, 5 uA
-XMC2 VBC VBC VDDA VDDA sg13_hv_pmos w=3u l=10u ng=1 $ 1.7 V drop leaves 0.6 V across the unit sources
+* unit current replica
+XMR replica VBP VDDA VDDA sg13_hv_pmos w=3u l=7u ng=1 $ the unit source, 1 uA
+XMN0 replica replica VSSA VSSA sg13_hv_nmos w=2u l=4u ng=1
+XMN1 VBC replica VSSA VSSA sg13_hv_nmos w=2u l=4u ng=1 $ 1:1, 1 uA
+
+* cascode bias stack
+* The diode repeats the unit cascode at the unit current, so the unit source
+* sees the drop of the triode device, which tracks its own Vdsat.
+XMT stack VBC VDDA VDDA sg13_hv_pmos w=1u l=7u ng=1 $ sets the unit source's Vds 0.10 to 0.15 V above Vdsat
+XMD VBC VBC stack VDDA sg13_hv_pmos w=2u l=1u ng=1 $ the unit cascode
+
+* unused bandgap tap
+* IB_CAS no longer sets VBC. The diode keeps the bandgap's tap in saturation
+* until the tap is taken out of the bandgap.
+XMC0 IB_CAS IB_CAS VSSA VSSA sg13_hv_nmos w=2u l=4u ng=1
 
 * power-down
-XMP1 VBP PDB_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 $ turns master and array off
-XMP2 VBC PDB_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 $ turns cascodes off
+XMP1 VBP PDB_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 $ turns master, array and replica off
+XMP2 VBC PDB_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 $ turns cascodes and stack off
 XMP3 VG PD_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1 $ turns the follower off
-XMP4 IB_CAS PD_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1 $ sinks the cascode bias input
+XMP4 IB_CAS PD_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1 $ sinks the bandgap tap
+XMP5 replica PD_HV VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1 $ turns XMN1 off against the pull-up on VBC
 .ends ref_branch

@@ -6,14 +6,21 @@ vdda vdda 0 {vdd}
 vpd pd_hv 0 0
 vpdb pdb_hv 0 {vdd}
 
-* bandgap stand-in with its output resistance
-vref vref_source 0 dc 1.045 pulse(1.045 1.055 1u 1n 1n 1 1)
-rref vref_source vref 1k
+* bandgap schematic with its VREF pin load
+* The pieces are placed as in the bandgap cell. Its extraction fails the
+* operating point at ff_hot, also from nodesets taken from a power-up.
+.include $ROOT/analog/bandgap.spice
+.include $ROOT/analog/bandgap_amp.spice
+.include $ROOT/analog/bandgap_startup.spice
+xcore vdda 0 pd_hv pdb_hv vref ib_ref ib_cas bg_vbp bg_va bg_vb bg_ib_amp bandgap_core
+xbg_amp vdda 0 bg_vb bg_va bg_vbp bg_ib_amp pd_hv bandgap_amp
+xstart vdda 0 bg_vbp vref pd_hv bandgap_startup
 cref vref 0 1p
 
-* bias currents from the bandgap mirror
-iref vdda ib_ref 5u
-icas vdda ib_cas 5u
+* VREF step
+* A 0.13 uA step into VREF moves it by about 10 mV through the output
+* resistance of the bandgap's R2 leg.
+istep 0 vref dc 0 pulse(0 0.13u 1u 1n 1n 1 1)
 
 * reference amplifier and double injection at its output
 xamp vdda 0 vref vset amp_out ib_ref pd_hv ref_amp
@@ -33,6 +40,16 @@ cout vout 0 2p
 .option klu
 
 .control
+* check that the bandgap runs
+op
+let vref_op = v(vref)
+let offset_mv = 1000*(v(vset) - v(vref))
+if vref_op < 1.0 or vref_op > 1.15
+  echo "loop_reference: VREF is $&vref_op V, the bandgap is not at its point"
+  quit
+end
+echo "vset_offset_mv = $&offset_mv"
+
 * inject voltage, then current
 ac dec 40 100 1g
 alter @vinj[acmag] = 0
@@ -47,9 +64,9 @@ let loop_db = db(loop)
 let margin = 180 + 180/pi*cph(loop)
 meas ac pm_deg find margin when loop_db=0
 
-* step VREF by 10 mV
+* step VREF by about 10 mV
 * Hold the step to 2 ns because gear damps a ringing loop at coarser steps.
-tran 1n 3u 0 2n
+tran 1n 4u 0 2n
 linearize v(vset)
 let vset = v(vset)
 let start = vset[0]
