@@ -1,15 +1,27 @@
 PATINA-REF supply currents, power-down entered three ways
 
+* This bench is the analog top with its pin buffers and EN driven by the
+* bench in place of the sequencer, so that no clock costs time steps during
+* the 20 us of each idle window. The sequencer only gates EN, which does not
+* change the macro's state in power-down, and the active current is read at
+* code 128 with EN high as after READY.
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/whole_circuit.inc
 
-* PD entries: the supply ramp, from active at 43 us, 1 us after the release at 64.5 us
-vpd pd_in 0 pwl(0 {vddd} 24.2u {vddd} 24.201u 0 43u 0 43.001u {vddd} 64.5u {vddd} 64.501u 0 65.5u 0 65.501u {vddd})
+* harness without the sequencer
+.param sequencer=0
 
-* code 255, then 128 from 41.5 us
-vcode_low code_low 0 pwl(0 {vddd} 41.5u {vddd} 41.501u 0)
+* PD entries: the supply ramp, from active at 30.5 us, 1 us after the release at 51.5 us
+vpd pd_in 0 pwl(0 {vddd} 23u {vddd} 23.001u 0 30.5u 0 30.501u {vddd} 51.5u {vddd} 51.501u 0 52.5u 0 52.501u {vddd})
+
+* EN 5 us after the first release, once the reference has settled, where the
+* sequencer would wait 16.4 us
+ven en_in 0 pwl(0 0 28u 0 28.001u {vddd} 30.5u {vddd} 30.501u 0)
+
+* code 255, then 128 from 29 us
+vcode_low code_low 0 pwl(0 {vddd} 29u {vddd} 29.001u 0)
 vcode7 code_in7 0 {vddd}
 rcode0 code_in0 code_low 1
 rcode1 code_in1 code_low 1
@@ -19,13 +31,15 @@ rcode4 code_in4 code_low 1
 rcode5 code_in5 code_low 1
 rcode6 code_in6 code_low 1
 
-.save v(pd) v(ready) v(vdda) v(xdut.pd_hv) v(vref) v(vout) i(vdda) i(vddd)
+.tran 5n 73.5u 0 50n
+
+.save v(pd) v(en) v(vdda) v(xdut.pd_hv) v(vref) v(vout) i(vdda) i(vddd)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
-tran 5n 87u 0 50n
+run
 let pd = v(pd)
-let ready = v(ready)
+let en = v(en)
 let vdda = v(vdda)
 let pd_hv = v(xdut.pd_hv)
 let vref = v(vref)
@@ -42,7 +56,7 @@ let code6 = v(code6)
 let code7 = v(code7)
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat pd ready vdda pd_hv vref idda vout iddd code0 code1 code2 code3 code4 code5 code6 code7
+wrdata supply.dat pd en vdda pd_hv vref idda vout iddd code0 code1 code2 code3 code4 code5 code6 code7
 .endc
 
 .end

@@ -6,7 +6,7 @@ PATINA-REF wake-up at code 255
 .include $ROOT/benches/whole_circuit.inc
 
 * PD held for 5 us after the supply ramp
-vpd pd_in 0 pwl(0 {vddd} 7u {vddd} 7.001u 0)
+vpd pd_in 0 pwl(0 {vddd} {release} {vddd} {release+1n} 0)
 
 * code 255
 vcode0 code_in0 0 {vddd}
@@ -18,17 +18,17 @@ vcode5 code_in5 0 {vddd}
 vcode6 code_in6 0 {vddd}
 vcode7 code_in7 0 {vddd}
 
+* Run 3.4 us past READY, which rises about 16.6 us after the release. The
+* post-script takes the final value from the last 0.5 us and accepts it only
+* if it agrees with the 0.5 us that ended 2 us earlier.
+.tran 5n {release+20u} 0 50n
+
 .save v(pd) v(ready) v(vdda) v(xdut.pd_hv) v(vref) v(vout) i(vdda)
 
 .control
 set wr_singlescale
 set wr_vecnames
-
-* power up with PD high, release, and run 30 us past the release
-* The final value is the mean of the last microsecond, which the post-script
-* accepts only if the output has stopped moving over the last 10 us. An
-* operating point of the active top stalls for many minutes in the cold.
-tran 5n 37.5u 0 50n
+run
 let pd = v(pd)
 let ready = v(ready)
 let vdda = v(vdda)

@@ -1,21 +1,29 @@
 * Whole-circuit harness
 
-.param ramp=2u
+* defaults, which a deck can set again after its include
+.param sequencer=1 release=7u
 
 * KLU cuts the time per step by about a quarter on the 1,300 devices of the macro
 .option klu
 
-* supplies from 0 V, bench buffers on their own VDDD
-vdda vdda 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-vbench vbench 0 pwl(0 0 {ramp} {vddd})
+* Tie every node to ground through 1 TOhm and accept 0.1 nA of current error
+* in Newton. Without the ties the ramp stops with a time step too small in the
+* npn array, and without the wider current tolerance in the VDDD buffers (EN,
+* PD) near 0.8 us. Each tie draws at most 3.6 pA, which the supply bench
+* counts in its idle currents.
+.option rshunt=1e12 abstol=1e-10
+
+* supplies from 0 V, VDDD first, bench buffers on their own VDDD
+* VDDD ramps in 1 us and VDDA in the 0.5 us after it. With both on one 2 us
+* ramp the supply bench stopped with a time step too small in the npn array
+* of the core at ss_cold, and so did the wake-up bench with VDDA on a 1 us
+* ramp after VDDD.
+vdda vdda 0 pwl(0 0 1u 0 1.5u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+vbench vbench 0 pwl(0 0 1u {vddd})
 
 * pin drivers with real edges
-* PD and EN reach the macro through kit AND and OR cells, as from the chip's
-* logic. Their second inputs only pass the signal.
-vrun run 0 pwl(0 0 {ramp} {vddd})
-xbuf_pd pd_buffered pd_in vbench 0 sg13g2_buf_1
-xgate_pd pd pd_buffered run vbench 0 sg13g2_and2_1
+xbuf_pd pd pd_in vbench 0 sg13g2_buf_1
 xbuf_code0 code0 code_in0 vbench 0 sg13g2_buf_1
 xbuf_code1 code1 code_in1 vbench 0 sg13g2_buf_1
 xbuf_code2 code2 code_in2 vbench 0 sg13g2_buf_1
@@ -25,11 +33,14 @@ xbuf_code5 code5 code_in5 vbench 0 sg13g2_buf_1
 xbuf_code6 code6 code_in6 vbench 0 sg13g2_buf_1
 xbuf_code7 code7 code_in7 vbench 0 sg13g2_buf_1
 
-* 4 MHz clock
+.if (sequencer == 1)
+
+* 4 MHz clock from 0.9 us before the PD release
 * The clock is a pulse source through a kit buffer. A digital oscillator put
 * its events a rounding error away from the analog breakpoints, and the run
-* stopped with a time step too small where EN rose.
-vclock clk_in 0 pulse(0 {vddd} 0.1u 0.2n 0.2n 124.8n 250n)
+* stopped with a time step too small where EN rose. The sequencer is held in
+* reset while PD is high, so earlier cycles would only cost time steps.
+vclock clk_in 0 pulse(0 {vddd} {release-0.9u} 0.2n 0.2n 124.8n 250n)
 xbuf_clk clk clk_in vbench 0 sg13g2_buf_1
 
 * sequencer in Icarus
@@ -42,11 +53,18 @@ abridge_in [clk pd] [clk_digital pd_digital] to_digital
 asequencer [clk_digital pd_digital] [en_digital ready_digital] sequencer
 abridge_out [en_digital ready_digital] [en_sequencer ready_sequencer] to_analog
 
-* sequencer outputs through kit cells on the macro's VDDD
-ven_force en_force 0 0
-xgate_en en en_sequencer en_force vddd 0 sg13g2_or2_1
+* sequencer outputs through kit buffers on the macro's VDDD
+xbuf_en en en_sequencer vddd 0 sg13g2_buf_1
 xbuf_ready ready ready_sequencer vddd 0 sg13g2_buf_1
 xload_ready ready_load ready vbench 0 sg13g2_buf_1
+
+.else
+
+* EN from the bench through a kit buffer on the macro's VDDD, in place of the
+* sequencer's output cell
+xbuf_en en en_in vddd 0 sg13g2_buf_1
+
+.endif
 
 * macro with its pin loads
 xdut vdda 0 vddd 0 pd en code0 code1 code2 code3 code4 code5 code6 code7 vout vref patina_ref

@@ -3,8 +3,7 @@
 from .data import MeasureError, figure, run_dir, run_main
 from .settling import crossing, mean_over
 from .wholecircuit import (CODE_BITS, check_fullscale, codes, first_release, load, logic_level, ready_rise,
-                           settled_codes,
-                           supply_settled)
+                           settled_codes, supply_settled)
 
 IDLE_DELAY_S = 20e-6
 IDLE_WINDOW_S = 1e-6
@@ -37,10 +36,11 @@ def idle_current(table, column, entry, leave):
 
 
 def main():
-    table = load(run_dir() / "supply.dat", ["iddd"] + [f"code{bit}" for bit in range(CODE_BITS)])
+    # EN comes from the bench here and stands in for READY.
+    table = load(run_dir() / "supply.dat", ["iddd"] + [f"code{bit}" for bit in range(CODE_BITS)], flag="en")
     times = table["time"]
     release = first_release(table)
-    ready = ready_rise(table, release)
+    enable = ready_rise(table, release, flag="en")
     entries = power_down_entries(table)
     if len(entries) != 3:
         raise MeasureError(f"expected three power-down entries, found {len(entries)}")
@@ -51,18 +51,18 @@ def main():
         leaves.append(leave if leave is not None else times[-1])
 
     active_end = entries[1]
-    if ready > active_end:
-        raise MeasureError("READY did not rise before the second power-down")
-    walk = settled_codes(table, ready)
+    if enable > active_end:
+        raise MeasureError("EN did not rise before the second power-down")
+    walk = settled_codes(table, enable)
     top = [vout for code, vout in walk if code == 255]
     if not top:
-        raise MeasureError("no code 255 after READY")
+        raise MeasureError("no code 255 after EN")
     check_fullscale(top[0])
     # End the window short of the PD edge, whose own transient is not active current.
     window_end = active_end - ACTIVE_GUARD_S
     window_start = window_end - ACTIVE_WINDOW_S
-    if window_start < ready:
-        raise MeasureError("the active window starts before READY")
+    if window_start < enable:
+        raise MeasureError("the active window starts before EN")
     sequence = codes(table)
     window_codes = {sequence[i] for i, t in enumerate(times) if window_start <= t <= window_end}
     if window_codes != {ACTIVE_CODE}:
@@ -76,7 +76,8 @@ def main():
         digital.append(idle_current(table, "iddd", entry, leave))
         print(f"supply: power-down {label}: VDDA {1e6 * analog[-1]:.4f} uA, "
               f"VDDD {1e6 * digital[-1]:.4f} uA", flush=True)
-    print(f"supply: release {1e6 * release:.3f} us, READY {1e6 * ready:.3f} us", flush=True)
+    print(f"supply: release {1e6 * release:.3f} us, EN {1e6 * enable:.3f} us, "
+          f"code 255 {top[0]:.5f} V", flush=True)
     figure("active_ma", 1e3 * active)
     figure("pd_ua", 1e6 * max(analog))
     figure("digital_pd_ua", 1e6 * max(digital))

@@ -5,22 +5,22 @@ from .settling import mean_over, settle_time, value_at
 from .wholecircuit import check_fullscale, first_release, load, ready_rise
 
 TOP_CODE = 255
-MIN_AFTER_RELEASE_S = 30e-6
-FINAL_WINDOW_S = 1e-6
-DRIFT_WINDOW_START_S = 10e-6
-DRIFT_LIMIT_LSB = 0.1
+FINAL_WINDOW_S = 0.5e-6
+DRIFT_SPAN_S = 2e-6
+DRIFT_LIMIT_LSB = 0.02
 
 
 def final_value(times, vout):
-    """Mean of the last microsecond, in the full-scale range and within 0.1 LSB of one 9 us earlier."""
+    """Mean of the last 0.5 us, in the full-scale range and within 0.02 LSB of the 0.5 us that ended 2 us earlier."""
     end = times[-1]
     final = mean_over(times, vout, end - FINAL_WINDOW_S, end)
     check_fullscale(final)
-    earlier = mean_over(times, vout, end - DRIFT_WINDOW_START_S, end - DRIFT_WINDOW_START_S + FINAL_WINDOW_S)
+    earlier_end = end - DRIFT_SPAN_S
+    earlier = mean_over(times, vout, earlier_end - FINAL_WINDOW_S, earlier_end)
     drift_lsb = abs(final - earlier) / (final / TOP_CODE)
     if drift_lsb > DRIFT_LIMIT_LSB:
         raise MeasureError(f"VOUT still moves by {drift_lsb:.3f} LSB over the last "
-                           f"{1e6 * (DRIFT_WINDOW_START_S - FINAL_WINDOW_S):.0f} us")
+                           f"{1e6 * DRIFT_SPAN_S:.0f} us")
     return final
 
 
@@ -40,10 +40,11 @@ def main():
     table = load(run_dir() / "wakeup.dat")
     times, vout = table["time"], table["vout"]
     release = first_release(table)
-    if times[-1] - release < MIN_AFTER_RELEASE_S:
-        raise MeasureError(f"run ends {1e6 * (times[-1] - release):.1f} us after release")
-    final = final_value(times, vout)
     ready = ready_rise(table, release)
+    # Both averaging windows must lie after READY, where the output is final.
+    if times[-1] - DRIFT_SPAN_S - FINAL_WINDOW_S < ready:
+        raise MeasureError(f"run ends {1e6 * (times[-1] - ready):.2f} us after READY")
+    final = final_value(times, vout)
     settled = wake_time(times, vout, final, release, ready)
     print(f"wakeup: final {final:.5f} V, READY {1e6 * (ready - release):.3f} us after release", flush=True)
     figure("ready_us", 1e6 * (ready - release))

@@ -14,8 +14,9 @@ CODE_BITS = 8
 SUPPLY_SETTLED = 0.99
 
 
-def load(path, extra=()):
-    columns = ["pd", "ready", "vdda", "pd_hv", "vref", "idda", "vout"] + list(extra)
+def load(path, extra=(), flag="ready"):
+    """Read a whole-circuit record; `flag` names the column that marks a valid output."""
+    columns = ["pd", flag, "vdda", "pd_hv", "vref", "idda", "vout"] + list(extra)
     table = read_table(path, columns)
     table["time"] = table["scale"]
     return table
@@ -79,10 +80,10 @@ def first_release(table):
     return release
 
 
-def ready_rise(table, after):
-    when = crossing(table["time"], table["ready"], logic_level(table) / 2, start=after, rising=True)
+def ready_rise(table, after, flag="ready"):
+    when = crossing(table["time"], table[flag], logic_level(table) / 2, start=after, rising=True)
     if when is None:
-        raise MeasureError("READY never rose")
+        raise MeasureError(f"{flag.upper()} never rose")
     return when
 
 

@@ -90,17 +90,27 @@ def test_slow_tail_is_not_taken_as_final(run_folder):
         wakeup.main()
 
 
-def test_final_is_the_mean_of_the_last_microsecond():
+def test_final_is_the_mean_of_the_last_half_microsecond():
     times = [index * 1e-7 for index in range(401)]
-    vout = [1.0 + (0.0002 if t > 39.5e-6 else 0.0) for t in times]
-    assert wakeup.final_value(times, vout) == pytest.approx(1.0001, abs=2e-5)
-    with pytest.raises(MeasureError, match="still moves"):
-        wakeup.final_value(times, [1.0 + 0.01 * t / 40e-6 for t in times])
+    vout = [1.0 + (0.00002 if t > 39.75e-6 else 0.0) for t in times]
+    assert wakeup.final_value(times, vout) == pytest.approx(1.00001, abs=1e-6)
+
+
+@pytest.mark.parametrize("drift_lsb, settled", [(0.015, True), (0.03, False), (-0.03, False)])
+def test_drift_over_two_microseconds_is_judged(drift_lsb, settled):
+    times = [index * 1e-7 for index in range(401)]
+    slope = drift_lsb * LSB / 2e-6
+    vout = [1.0 + slope * t for t in times]
+    if settled:
+        assert wakeup.final_value(times, vout) == pytest.approx(1.0 + slope * 39.75e-6, abs=1e-7)
+    else:
+        with pytest.raises(MeasureError, match="still moves"):
+            wakeup.final_value(times, vout)
 
 
 def test_short_run_fails(run_folder):
-    write_wakeup(run_folder, wake_record(end=RELEASE + 20e-6, ready=RELEASE + 10e-6))
-    with pytest.raises(MeasureError, match="after release"):
+    write_wakeup(run_folder, wake_record(end=READY + 2e-6))
+    with pytest.raises(MeasureError, match="after READY"):
         wakeup.main()
 
 
@@ -163,6 +173,7 @@ def supply_record(second_idle=8e-9, third_idle=9e-9):
     third_entry = second_release + 1e-6
     end = third_entry + 22e-6
     record = Record(end, step=10e-9)
+    record.flag = "en"
     record.pd_high = [(0, first), (active_end, second_release), (third_entry, end + 1)]
     record.ready_at = [(ready, active_end)]
     record.code_steps = [(0, 255), (ready + 1e-6, 128)]
@@ -208,6 +219,22 @@ def test_active_current_is_known(run_folder, capsys, current):
     record.write(run_folder / "supply.dat")
     supply.main()
     assert figure(capsys.readouterr().out, "active_ma") == pytest.approx(1e3 * current, rel=1e-3)
+
+
+def test_supply_without_enable_column_fails(run_folder):
+    record = supply_record()
+    record.flag = "ready"
+    record.write(run_folder / "supply.dat")
+    with pytest.raises(MeasureError, match="no column en"):
+        supply.main()
+
+
+def test_supply_without_enable_fails(run_folder):
+    record = supply_record()
+    record.ready_at = []
+    record.write(run_folder / "supply.dat")
+    with pytest.raises(MeasureError, match="EN never rose"):
+        supply.main()
 
 
 def test_active_window_at_wrong_code_fails(run_folder):

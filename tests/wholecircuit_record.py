@@ -25,6 +25,7 @@ class Record:
         self.active_current = 0.35e-3
         self.digital_current = 2e-9
         self.vref_off = 0.0
+        self.flag = "ready"        # the column that marks a valid output
 
     def pd(self, t):
         return any(start <= t < stop for start, stop in self.pd_high)
@@ -61,6 +62,7 @@ class Record:
     def write(self, path):
         steps = int(round(self.end / self.step))
         rows = [self.row(self.step * index) for index in range(steps + 1)]
-        header = HEADER + [f"code{bit}" for bit in range(8)] + ["iddd"]
+        header = [self.flag if name == "ready" else name for name in HEADER]
+        header += [f"code{bit}" for bit in range(8)] + ["iddd"]
         write_table(path, header, rows)
 

@@ -1,0 +1,135 @@
+# Linearity walk from a supply ramp
+
+The linearity bench (benches/linearity.sp) runs the analog top with its pin
+buffers and loads through all 256 codes in one transient a mismatch sample.
+VDDD ramps from 0 V in 0.5 us and VDDA in the 0.5 us after it, with PD high.
+PD is released at 3 us and EN rises at 4 us, so no operating point of the
+powered macro is needed. From 8 us the code walks up in binary order, each
+code held for 250 ns, and every edge comes 10 ns after its step boundary. A
+walk in Gray order, one bit a step, was built first and stops in every
+mismatch sample (see below), so the bench walks in binary order.
+
+The deck writes VOUT and the eight CODE pins on a 50 ns grid.
+measure/linearity.py splits the record into holds by the code read from the
+pins, takes the last sample of each hold as its reading, indexes the readings
+by code value, and only then fits the endpoint line, so any walk order gives
+the same figures (its tests hold a Gray-ordered and a binary walk). It fails
+on a code that is missing or held twice, on dead code pins, and on a hold
+whose output still moves by more than 0.05 LSB over its last 50 ns.
+
+## Integration
+
+| Phase | Settings | Reason |
+|---|---|---|
+| whole run | KLU, `rshunt=1e12`, `abstol=1e-10` | the ramp stops in the npn array or the VDDD buffers without them |
+| ramp, release, EN (0 to 5 us) | the project's Gear and reltol 1e-4 | the ramp stops under the walk's settings |
+| walk (from 5 us) | backward Euler, `trtol=1e6`, reltol 1e-3, 50 ns step cap | the step doubles after each edge, so a hold costs about 18 time points |
+
+The settings change in the control block with `stop`, `option` and `resume`.
+With reltol 1e-4 in the walk, the nominal run stopped with a time step too
+small at step 168 (code 244). With both supplies on one 2 us ramp, mismatch
+samples 2, 3 and 4 of the default seed stopped below 1.3 V of VDDA in the npn
+array or at node `en`, and with both on one 0.5 us ramp sample 3 still
+stopped at 0.22 us. With VDDD first, samples 1 to 13 ramp through
+(build/h_benches/exp_vn, runs o1 to o13), and the ramp costs about 240 time
+points in place of about 600.
+
+## Results at tt, Gray walk on the nominal die
+
+| Run | INL (LSB) | DNL (LSB) | CPU a sample |
+|---|---|---|---|
+| nominal, Gray walk with this ramp and these settings (build/h_benches/lin_gray_nominal) | 0.0112 | 0.0118 | 4.5 min |
+| nominal, Gray walk without `abstol`, both supplies on a 2 us ramp (build/h_benches/exp_lin, v2) | 0.0044 | 0.0046 | 4.1 min |
+| nominal, binary walk of the previous bench (build/h_benches/lin_binary_nominal) | 0.0007 | 0.0008 | 3.4 min |
+
+The first row is `signoff sim signoff/patina.toml linearity --corner tt
+--samples 0` of the Gray deck. The Gray walk without `abstol` and the binary
+walk of the previous bench agree within 0.011 LSB at every code (worst at
+code 254), and their full scales within 45 uV. The Gray walk reads a little
+more INL because the carry into code 192 (128 units switched at once) still
+moves 0.029 LSB over the last 50 ns of its hold, the slowest hold of that
+walk, and the wider current tolerance adds about 0.007 LSB.
+
+A second check holds the codes around the major carries (0, 62 to 65, 126 to
+129, 190 to 193, 255) for 1 us each with the default integration throughout,
+on the nominal die (build/h_benches/xcheck, carries_nominal). Its outputs move
+by at most 0.0002 LSB over the last 50 ns of a hold. The Gray walk reads
+0.012 to 0.032 LSB above it, mostly in proportion to the code, which is a
+gain difference of 0.011% that the endpoint line removes. What is left after
+the gain is at most 0.014 LSB (code 128).
+
+## Gray walk: mismatch samples stop at a code edge
+
+All 30 mismatch samples of the default seed stop in the walk with a time
+step too small, although the nominal die walks through all 256 codes
+(`signoff sim signoff/patina.toml linearity --corner tt --samples 30 -j 3`,
+build/h_benches/lin_s30_default, 62 CPU-minutes for the 30 stopped samples):
+
+| Stopped at | Step, bit that changes | Samples |
+|---|---|---|
+| 10.51 us | 10, bit 1 | 10 |
+| 14.01 us | 24, bit 3 falling | 14, 16, 25 |
+| 19.26 us | 45, bit 0 | 6 |
+| 26.01 us | 72, bit 3 rising (code 100 to 108) | 1 to 5, 7 to 9, 11, 12, 15, 18 to 24, 26 to 30 |
+| 44.01 us | 144, bit 4 | 13, 17 |
+
+The macro's state just before the edge is normal (sample 1: PD_HV 0 V, VREF
+1.0316 V, VOUT on its line). The node that ngspice names changes from run to
+run (an npn of the core, `pd_hv`, the PD shifter's `set` and `reset`, `pd`),
+and none of them is on the code path. Sample 1 stops at the same edge with
+each of these changes, so neither the integration nor the solver sets it:
+
+| Change | Stops at |
+|---|---|
+| none | 26.01 us |
+| no `abstol` | 26.01 us |
+| 2 us ramp | 26.01 us |
+| walk 12.3 ns later | 26.0223 us, the same edge |
+| walk from 33 us | 43.01 us, step 40 (bit 3 rising) |
+| 0.3 ns code edges | 26.01 us |
+| 5 ns code edges | 16.01 us, step 32 (bit 5 rising) |
+| `vntol=1e-4` | 26.01 us |
+| no KLU | 26.01 us |
+| Gear order 2 in the walk | 10.26 us |
+| truncation error test at `trtol=50` | 26.01 us |
+| `itl4=100` | 26.01 us |
+| no `rshunt`, with or without `abstol`, reltol 1e-3 or 1e-4 in the walk | 26.01 us |
+
+The same ramp and settings with the codes walked in binary order run sample 1
+to the end, and so does the previous bench, which starts from an operating
+point with DC supplies:
+
+| Sample 1 of the default seed | INL (LSB) | DNL (LSB) | CPU |
+|---|---|---|---|
+| binary walk from the ramp, this bench (build/h_benches/exp_nr, bin) | 0.0625 | 0.0732 | 4.7 min |
+| binary walk from an operating point, previous bench (build/h_benches/xcheck, binary1) | 0.054 | 0.073 | 4.5 min |
+
+The two agree within 0.013 LSB of INL at every code and within 37 uV of full
+scale. Why the Gray order stops at its edges is not found yet.
+
+## Open
+
+The binary walk from the ramp still stops in some mismatch samples, each
+at a code edge (`signoff sim signoff/patina.toml linearity
+--corner tt --samples 6 -j 3`, build/h_benches/lin_s6_binary):
+
+| Sample | Result |
+|---|---|
+| 1 | INL 0.0625 LSB, DNL 0.0732 LSB |
+| 2 | stops at 36.01 us (code 111 to 112) |
+| 3 | stops at 40.01 us (code 127 to 128) |
+| 4 | stops at 50.76 us (code 170 to 171) |
+| 5 | INL 0.0462 LSB, DNL 0.0366 LSB |
+| 6 | stops at 65.26 us (code 228 to 229) |
+
+The ramp has removed the stops at the first time point, but the inl and
+dnl_stretch rows stay open until every sample gives a value. The 30 samples
+of the default seed were run only with the Gray walk, and seeds 11, 23 and
+37 were not run. You can rerun one sample of the
+probe with the decks in build/h_benches/exp_vn (ngspice -b, with
+SPICE_USERINIT_DIR set to the run folder's spice/ folder).
+
+The sample 1 run also shows VREF still rising by 0.3 mV from 10 to 26 us
+(7 to 23 us after the release, 1.03128 to 1.03159 V). That drift is a gain error of 0.03%
+during the walk, about 0.08 LSB at full scale, so it is of the order of the
+INL that a sample reads and belongs with the start-up tail of the bandgap.
