@@ -9,8 +9,10 @@ of the plan added the cases R1 to R4. The changes made while the first whole
 circuit was built (linearity as a transient walk, full scale from a
 whole-circuit run, the wake-up final value, the sequencer clock, the gated PD
 shifter and the supply-bench timing) were reviewed the same way, which gave C1
-to C7. Where the covering test is later work, the item stands in
-``signoff/pending``.
+to C7. The landed circuit was then read again, its benches rerun at the
+corners and with other mismatch seeds, which gave V1 to V12, and a reading of
+the plan as changed by them gave V13 to V17. Where the covering test is later
+work, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,4 +229,138 @@ to C7. Where the covering test is later work, the item stands in
      - low
      - The cell ``bandgap`` (core, amplifier and start-up) is the one to be
        drawn and extracted. loop_bandgap's figure is from the schematic.
-     - Later work with the layout, ``signoff/pending`` row ``bandgap_layout``.
+     - The cell ``bandgap`` is drawn and signed off extracted
+       (``signoff run signoff/bandgap.toml``). loop_bandgap still runs the
+       schematic pieces, now with the extracted wire loads on the nets that
+       they bring out (``doc/notes/bandgap-loop-extracted-loads.md``).
+   * - V1
+     - After a PD release the injector released and re-engaged two to six
+       times, and the amplifier's first stage was pulled to -0.45 to -0.65 V
+       through the Miller capacitor. VREF overshot by 11 to 15% on the supply
+       ramp.
+     - high
+     - The start-up cell is a latch that releases once VREF passes 0.73 to
+       0.90 V and re-arms only below 0.36 to 0.66 V or on PD. A follower from
+       the amplifier's bias clamps the first stage, and a matched capacitor
+       and mirror cancel the ramp current of the Miller capacitor, which was
+       the cause of the overshoot. The first stage still dips below ground for
+       0.11 to 0.17 us after a PD release, before the core conducts.
+     - Project rows vref_startup_releases (exactly one) and
+       vref_startup_overshoot (at most 2%) at every corner, on the ramp and
+       the PD release.
+   * - V2
+     - The TC sweep's two halves gave two VREF at 27 C for some draws (1.05
+       and 1.55 V).
+     - high
+     - Transients started at the 1.55 V point with every core node set
+       leave it within 0.5 us at ss and ff, and an operating point with
+       nodesets there lands on 1.051 V, so it was a false convergence of the
+       sweep. The sweeps now start from a power-up.
+     - ``doc/notes/bandgap-high-state.md``; the TC post-script prints no
+       figure unless both halves agree within 0.1 mV at 27 C.
+   * - V3
+     - A failed operating point lost 2 of 90 bandgap draws and four linearity
+       samples.
+     - medium
+     - The bandgap bench powers up for 8 us and takes nodesets from the end
+       of it; the linearity, full-scale and whole-circuit benches start from
+       a supply ramp.
+     - vref_sigma with the default seed and seeds 11, 23 and 37 gives a value
+       from every sample (``doc/notes/bandgap-sweep-from-powerup.md``).
+       Linearity seeds besides CI's were not run.
+   * - V4
+     - Linearity stopped on 16 of 30 samples.
+     - high
+     - The walk starts from a supply ramp, in binary order, with the edges of
+       the eight bits staggered by 3 ns, since edges computed by different
+       sources for the same instant lay a rounding error apart at the major
+       carries. Some samples still stop at single-bit edges.
+     - Rows inl and dnl_stretch, still in ``signoff/pending``
+       (``doc/notes/linearity-walk-ramp.md``).
+   * - V5, V16
+     - CI took 56 minutes and 341 CPU-minutes.
+     - high
+     - The supply bench runs without the sequencer, the wake-up and function
+       runs end soon after READY, and the full scale is a short run of the
+       analog top. The whole-circuit benches fell from about 117 to 65
+       CPU-minutes for three corners, but linearity (about 4.7 a sample) and
+       the full-scale mismatch row keep the total near 270.
+     - ``doc/notes/ci-time-budget.md``; row ``ci_time`` in
+       ``signoff/pending``.
+   * - V6, V14
+     - The master cascode left saturation when hot (-238 mV at ff_hot),
+       because VBC came from a PTAT current.
+     - high
+     - VBC comes from a unit-current replica through a triode device under a
+       diode the size of the unit cascode. The master cascode keeps 268 mV at
+       ff, 125 C and 3.0 V.
+     - Project rows margin_master_source, margin_master_cascode,
+       margin_unit_source and margin_unit_cascode at every corner and at -40,
+       27 and 125 C.
+   * - V7, V15
+     - The ref_amp offset (about 3.3 mV sigma) was left out of the full-scale
+       budget, and longer loads would take the loop's margin.
+     - medium
+     - A w 40 um l 4 um pair over loads of two w 4 um l 10 um in series
+       (0.89 mV sigma in a scratch run), with the second stage at 20 uA, a
+       2 pF Miller capacitor and 35 kOhm.
+     - reference_loop_pm at every corner; stretch row
+       fullscale_mismatch_stretch (30 samples, 3 sigma, tt).
+   * - V8
+     - ref_amp's XM5 equalled XM4, since w is the total width.
+     - low
+     - Resized with the new second stage, and its comment says what it is.
+     - loop_reference prints vset_offset_mv.
+   * - V9
+     - The switch_crossing row, a gate crossing below 1.05 V, cannot catch a
+       driver whose switches are both off.
+     - medium
+     - The row now judges the highest common-source voltage of 128 unit
+       switches during a code step against 2.1 V, where the unit source and
+       cascode would lose their 0.6 and 0.3 V at VDDA 3.0 V. With both
+       switches off the bench's 128 uA would drive the node far above it.
+       It reads 1.52 to 1.55 V, with the gates crossing near 1 mV.
+     - Project row switch_source at every corner, beside switch_crossing.
+   * - V10
+     - The reference loop bench biased ref_amp ideally.
+     - low
+     - The bench is fed by the bandgap's pieces, with its real tap and VREF
+       impedance.
+     - loop_reference at every corner.
+   * - V11, V12
+     - Records out of date, and the results table not at the top of the
+       README.
+     - low
+     - Notes, pending rows and this table corrected; results follow the
+       block diagram.
+     - README, ``signoff/pending``.
+   * - V13
+     - A release signal from the amplifier's tail current swings with the
+       core and toggles as the VREF sense did.
+     - high
+     - The latch's release and re-arm both sense VREF, with hysteresis.
+     - vref_startup_releases at every corner and in 30 mismatch samples at
+       each corner (one release each).
+   * - V17
+     - A full scale from an operating point could hide a start-up failure.
+     - medium
+     - The full scale is a 17 us run from the PD-high supply ramp with EN
+       from the bench, and prints no figure unless VREF settled within 1%
+       and the start-up latch released exactly once.
+     - fullscale at 9 points; ``tests/test_fullscale.py``.
+   * - L1
+     - signoff's kind analog takes no own rule decks, so LU.b and the
+       wide-metal spacing rules cannot run inside its drc check.
+     - low
+     - ``rules/patina.drc`` runs on the drawn core through
+       ``make layout-rules`` in CI and fails on any marker.
+     - ``tests/test_layout_rules.py``; ``signoff/pending`` row
+       ``lu_b_and_wide_metal`` (tool).
+   * - L2
+     - The extraction writes the core's npn devices without ``selft=0``, so
+       the extracted core simulates with the kit's self-heating while the
+       schematic does not.
+     - low
+     - Accepted. The devices dissipate about 4 uW each, under 0.05 K of
+       rise, and every extracted bench converged.
+     - vref_tc on the extracted core; ``doc/notes/extracted-npn-self-heating.md``.
