@@ -2,8 +2,8 @@
 
 from .data import MeasureError, figure, run_dir, run_main
 from .settling import crossing, mean_over
-from .wholecircuit import (CODE_BITS, check_fullscale, codes, first_release, load, logic_level, ready_rise,
-                           settled_codes, supply_settled)
+from .wholecircuit import (CODE_BITS, IDDA_OFF_A, check_fullscale, codes, first_release, load, logic_level,
+                           ready_rise, settled_codes, supply_settled)
 
 IDLE_DELAY_S = 20e-6
 IDLE_WINDOW_S = 1e-6
@@ -39,8 +39,6 @@ def main():
     # EN comes from the bench here and stands in for READY.
     table = load(run_dir() / "supply.dat", ["iddd"] + [f"code{bit}" for bit in range(CODE_BITS)], flag="en")
     times = table["time"]
-    release = first_release(table)
-    enable = ready_rise(table, release, flag="en")
     entries = power_down_entries(table)
     if len(entries) != 3:
         raise MeasureError(f"expected three power-down entries, found {len(entries)}")
@@ -49,6 +47,19 @@ def main():
     for entry in entries:
         leave = crossing(times, table["pd"], half, start=entry, rising=False)
         leaves.append(leave if leave is not None else times[-1])
+
+    # Judge the power-down after the ramp before the release, which it precedes.
+    # A current above the release's own start limit is a power-down current that
+    # no limit passes, so print it as the worst and stop.
+    ramp_idle = idle_current(table, "idda", entries[0], leaves[0])
+    if ramp_idle > IDDA_OFF_A:
+        print(f"supply: power-down after the supply ramp draws {1e6 * ramp_idle:.4f} uA, "
+              f"so the release and the active state are not judged", flush=True)
+        figure("pd_ua", 1e6 * ramp_idle)
+        return
+
+    release = first_release(table)
+    enable = ready_rise(table, release, flag="en")
 
     active_end = entries[1]
     if enable > active_end:

@@ -177,14 +177,14 @@ def supply_record(second_idle=8e-9, third_idle=9e-9):
     record.pd_high = [(0, first), (active_end, second_release), (third_entry, end + 1)]
     record.ready_at = [(ready, active_end)]
     record.code_steps = [(0, 255), (ready + 1e-6, 128)]
-    idle = {0: record.idle_current, 1: second_idle, 2: third_idle}
+    idle = {1: second_idle, 2: third_idle}
     base = record.row
 
     def row(t):
         values = base(t)
         if record.pd(t):
             entry = 0 if t < first else (1 if t < second_release else 2)
-            values[6] = idle[entry]
+            values[6] = record.idle_current if entry == 0 else idle[entry]
         return values
     record.row = row
     return record
@@ -202,6 +202,26 @@ def test_power_down_worst_of_three(run_folder, capsys, second, third, worst):
     assert figure(out, "pd_ua") == pytest.approx(worst, rel=1e-3)
     assert figure(out, "active_ma") == pytest.approx(0.35, rel=1e-3)
     assert figure(out, "digital_pd_ua") == pytest.approx(0.002, rel=1e-3)
+
+
+def test_power_down_leak_after_ramp_is_reported(run_folder, capsys):
+    record = supply_record()
+    record.idle_current = 1.5e-6
+    record.write(run_folder / "supply.dat")
+    supply.main()
+    out = capsys.readouterr().out
+    assert figure(out, "pd_ua") == pytest.approx(1.5, rel=1e-3)
+    assert "active_ma" not in out
+
+
+def test_power_down_below_start_limit_runs_in_full(run_folder, capsys):
+    record = supply_record()
+    record.idle_current = 0.8e-6
+    record.write(run_folder / "supply.dat")
+    supply.main()
+    out = capsys.readouterr().out
+    assert figure(out, "pd_ua") == pytest.approx(0.8, rel=1e-3)
+    assert figure(out, "active_ma") == pytest.approx(0.35, rel=1e-3)
 
 
 def test_supply_needs_three_entries(run_folder):
