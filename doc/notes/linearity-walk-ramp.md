@@ -125,11 +125,39 @@ at a code edge (`signoff sim signoff/patina.toml linearity
 The ramp has removed the stops at the first time point, but the inl and
 dnl_stretch rows stay open until every sample gives a value. The 30 samples
 of the default seed were run only with the Gray walk, and seeds 11, 23 and
-37 were not run. You can rerun one sample of the
-probe with the decks in build/h_benches/exp_vn (ngspice -b, with
-SPICE_USERINIT_DIR set to the run folder's spice/ folder).
-
+37 were not run. 
 The sample 1 run also shows VREF still rising by 0.3 mV from 10 to 26 us
 (7 to 23 us after the release, 1.03128 to 1.03159 V). That drift is a gain error of 0.03%
 during the walk, about 0.08 LSB at full scale, so it is of the order of the
 INL that a sample reads and belongs with the start-up tail of the bandgap.
+
+## Staggered edges
+
+Every stop ended with a time step of 6e-20 s, the resolution of a time near
+40 us. At a carry the pulse sources of several bits each compute an edge for
+the same instant, from their own delay and period, and those edges land a
+rounding error apart, as the EN edge did in the supply bench
+(supply-timestep-at-enable.md). Bit b's edge now comes 10 + 3b ns after its
+step boundary, so no two sources share an instant. With the bench walking on
+the extracted core, samples 2 and 3 ran past 36.01 and 40.01 us, where they
+had stopped, but sample 4 stopped again at 50.76 us, where only bit 0 moves,
+with the trouble in an npn of the extracted core (`signoff sim ... linearity
+--samples 6`, build/lin_stagger, stopped after 13 minutes to free the
+cores). Two variants on the first four samples did not help either: gmin of
+1e-10 stopped sample 4 at 36.51 us, and a 10 ns step cap stopped sample 1 at
+31.02 us, both at a single-bit edge and both in an npn of the extracted core
+(build/lin_try).
+
+## Attempts
+
+| Attempt | Samples that stop |
+|---|---|
+| binary walk from an operating point, previous landing | 16 of 30 |
+| Gray walk from a supply ramp | 30 of 30 |
+| binary walk from a supply ramp | 4 of 6 |
+| the same with staggered bit edges | the stops at carries gone, single-bit edges remain (sample 4 of 6 at least) |
+
+The inl and dnl_stretch rows stay in signoff/pending with samples 1 and 5
+(0.062 and 0.046 LSB INL). The npn thermal node, which the extracted core
+carries (extracted-npn-self-heating.md), is the next suspect, and a run of the
+walk on the schematic core would show whether it matters.
