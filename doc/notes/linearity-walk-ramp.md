@@ -156,8 +156,15 @@ cores). Two variants on the first four samples did not help either: gmin of
 | Gray walk from a supply ramp | 30 of 30 |
 | binary walk from a supply ramp | 4 of 6 |
 | the same with staggered bit edges | the stops at carries gone, single-bit edges remain (sample 4 of 6 at least) |
+| the same on the schematic core | 3 of 4 |
+
+The same first four samples on the schematic core, whose npn devices have
+no thermal node (`--schematic`, build/lin_schem), stopped as well: sample 2
+at 19.51 us on node pd, sample 3 at 62.02 us and sample 4 at 50.76 us, the
+same edge as on the extracted core, both in the core's npn devices. The
+stops are therefore not the extraction's self-heating. They come at
+single-bit edges, with a time step at the resolution of the time itself,
+and the device that ngspice names is never on the code path.
 
 The inl and dnl_stretch rows stay in signoff/pending with samples 1 and 5
-(0.062 and 0.046 LSB INL). The npn thermal node, which the extracted core
-carries (extracted-npn-self-heating.md), is the next suspect, and a run of the
-walk on the schematic core would show whether it matters.
+(0.062 and 0.046 LSB INL).
