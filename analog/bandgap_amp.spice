@@ -24,12 +24,14 @@ XM5 OUT first VSSA VSSA sg13_hv_nmos w=8u l=10u ng=2 $ twice XM4, 5 uA with no s
 XM6 OUT pbias VDDA VDDA sg13_hv_pmos w=8u l=5u ng=1 $ 5 uA into the core gate line
 
 * Miller compensation
-XCC first comp cap_cmim w=20u l=20u $ 0.6 pF gives about 70 degrees and a quick recovery at start-up
+XCC first comp cap_cmim w=20u l=20u $ 0.6 pF gives 59 to 68 degrees with the drawn core's wire loads and a quick recovery at start-up
 XRZ comp OUT VSSA rppd w=0.5u l=40u b=0 $ 21 kOhm moves the right-half-plane zero out near 16 MHz
 
 * supply-ramp cancellation
 * OUT follows VDDA, so a supply ramp drives a current through XCC into first. XCS takes the same
-* current from VDDA and XMN2 draws it out of first again. Both devices carry no current in steady state.
+* current from VDDA and XMN2 draws it out of first again. After the ramp the ramp node decays through
+* XMN1's subthreshold current, so XMN2 draws a current out of first that falls as 1/t, and VREF creeps
+* up by about 0.3 mV from 9 to 25 us after the ramp.
 XCS VDDA ramp cap_cmim w=20u l=20u $ matches XCC
 XMN1 ramp ramp VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1
 XMN2 first ramp VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1

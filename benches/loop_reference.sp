@@ -7,7 +7,8 @@ vpd pd_hv 0 0
 vpdb pdb_hv 0 {vdd}
 
 * bandgap schematic with its VREF pin load
-* The pieces are placed as in the bandgap cell. Its extraction fails the
+* The pieces are placed as in the bandgap cell, without the drawn core's wire
+* loads, which the loop_bandgap bench carries. Its extraction fails the
 * operating point at ff_hot, also from nodesets taken from a power-up.
 .include $ROOT/analog/bandgap.spice
 .include $ROOT/analog/bandgap_amp.spice

@@ -13,8 +13,10 @@ PATINA-REF supply currents, power-down entered three ways
 * harness without the sequencer
 .param sequencer=0
 
-* PD entries: the supply ramp, from active at 30.5 us, 1 us after the release at 51.5 us
-vpd pd_in 0 pwl(0 {vddd} 23u {vddd} 23.001u 0 30.5u 0 30.501u {vddd} 51.5u {vddd} 51.501u 0 52.5u 0 52.501u {vddd})
+* PD entries: the supply ramp, from active at 30.5 us, 0.3 us after the release at 51.5 us
+* The start-up latch releases 0.5 to 1.7 us after a release, so PD at 0.3 us
+* arrives while the injector is on.
+vpd pd_in 0 pwl(0 {vddd} 23u {vddd} 23.001u 0 30.5u 0 30.501u {vddd} 51.5u {vddd} 51.501u 0 51.8u 0 51.801u {vddd})
 
 * EN 5 us after the first release, once the reference has settled, where the
 * sequencer would wait 16.4 us

@@ -11,7 +11,9 @@ whole-circuit run, the wake-up final value, the sequencer clock, the gated PD
 shifter and the supply-bench timing) were reviewed the same way, which gave C1
 to C7. The landed circuit was then read again, its benches rerun at the
 corners and with other mismatch seeds, which gave V1 to V12, and a reading of
-the plan as changed by them gave V13 to V17. Where the covering test is later
+the plan as changed by them gave V13 to V17. A fresh reading of the circuits,
+benches and faults as they stand after those repairs and the drawn core gave
+W1 to W4. Where the covering test is later
 work, the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -65,7 +67,10 @@ work, the item stands in ``signoff/pending``.
        amplifier's first-stage output and VG.
      - Row pd_current: the supply bench enters power-down after the supply
        ramp, from active and 1 us after a release, and reports the worst.
-       The fault that removes the start-up sense clamp is later work.
+       Fault ``startup_clamp_open`` leaves out the start-up cell's
+       power-down pull-down on the injector gate, in the schematic and the
+       layout script, and must fail pd_current; in a scratch run the injector
+       gate floated up on the ramp and the macro drew 1.03 uA at ff_hot.
    * - DR6
      - A DC operating point in power-down can stall and leave latches
        metastable, and a dead output equals its own final value, so a
@@ -78,7 +83,9 @@ work, the item stands in ``signoff/pending``.
        from 27 C and needs both ends.
      - Whole-circuit benches through ``measure/wholecircuit.py``, with tests
        in ``tests/test_wholecircuit.py``. Fault ``bandgap_startup_open``
-       disconnects the start-up injector and must fail vref_startup.
+       disconnects the start-up injector, in the schematic and the layout
+       script since the core is simulated extracted, and must fail
+       vref_startup.
    * - DR7
      - Linearity as a transient costs 5 to 13 minutes a sample, and 40 us
        whole-circuit runs 4 to 8 minutes each.
@@ -361,6 +368,42 @@ work, the item stands in ``signoff/pending``.
        the extracted core simulates with the kit's self-heating while the
        schematic does not.
      - low
-     - Accepted. The devices dissipate about 4 uW each, under 0.05 K of
-       rise, and every extracted bench converged.
+     - Accepted. A device dissipates at most 0.39 uW, a rise of 4.4 mK,
+       and every extracted bench converged.
      - vref_tc on the extracted core; ``doc/notes/extracted-npn-self-heating.md``.
+   * - W1
+     - The supply bench enters power-down 1 us after a release, but the
+       start-up latch releases 0.52 to 1.74 us after the PD_HV midpoint
+       (1.19 us at ff_hot_3v0), so the entry may come after the injector has
+       stopped and DR5's case of PD arriving while the cell injects is not
+       sure to be run. The clamp fault is caught by the leak on the PD-high
+       ramp instead, and the early report of that leak hides the other two
+       entries.
+     - medium
+     - The third entry comes 0.3 us after its release, where VREF reads at
+       most 0.23 V in every start-up run, the post-script requires VREF below
+       0.5 V there (the latch releases at 0.73 V at the earliest), and all
+       three entries are measured before a ramp leak is reported.
+     - pd_current at ff_hot; with the clamp fault planted the three entries
+       read 1.03, 0.16 and 5.23 uA at ff_hot, against 0.117, 0.115 and
+       0.113 uA without it (signoff sim of supply).
+   * - W2
+     - The CI budget counted two faults at 3 CPU-minutes, but three are
+       planted in the models configuration, and each rebuilds the layout.
+     - low
+     - The CPU table now counts them from the CI run.
+     - README, CPU table.
+   * - W3
+     - The reference loop bench places the bandgap pieces without any wire
+       load, although its note said that it carried them.
+     - low
+     - The note and the deck now say so. The bandgap loop loses about 4
+       degrees to those loads, so the reference loop's 83 degrees at ff_hot
+       has margin, but the bench does not show it.
+     - loop_reference at every corner.
+   * - W4
+     - The self-heating note gave the power of a whole leg for one device.
+     - low
+     - Corrected to 0.39 uW and 4.4 mK at most.
+     - ``doc/notes/extracted-npn-self-heating.md``.
+

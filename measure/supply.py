@@ -1,15 +1,16 @@
 """Supply currents in power-down, entered three ways, and while active."""
 
 from .data import MeasureError, figure, run_dir, run_main
-from .settling import crossing, mean_over
-from .wholecircuit import (CODE_BITS, IDDA_OFF_A, check_fullscale, codes, first_release, load, logic_level,
-                           ready_rise, settled_codes, supply_settled)
+from .settling import crossing, mean_over, value_at
+from .wholecircuit import (CODE_BITS, IDDA_OFF_A, SAMPLE_MARGIN_S, check_fullscale, codes, first_release, load,
+                           logic_level, ready_rise, settled_codes, supply_settled)
 
 IDLE_DELAY_S = 20e-6
 IDLE_WINDOW_S = 1e-6
 ACTIVE_WINDOW_S = 1e-6
 ACTIVE_GUARD_S = 0.1e-6
 ACTIVE_CODE = 128
+INJECTING_VREF_V = 0.5
 
 
 def power_down_entries(table):
@@ -48,18 +49,30 @@ def main():
         leave = crossing(times, table["pd"], half, start=entry, rising=False)
         leaves.append(leave if leave is not None else times[-1])
 
-    # Judge the power-down after the ramp before the release, which it precedes.
-    # A current above the release's own start limit is a power-down current that
-    # no limit passes, so print it as the worst and stop.
-    ramp_idle = idle_current(table, "idda", entries[0], leaves[0])
-    if ramp_idle > IDDA_OFF_A:
-        print(f"supply: power-down after the supply ramp draws {1e6 * ramp_idle:.4f} uA, "
-              f"so the release and the active state are not judged", flush=True)
-        figure("pd_ua", 1e6 * ramp_idle)
+    labels = ("after the supply ramp", "from active", "after a release, while the start-up injects")
+    analog, digital = [], []
+    for label, entry, leave in zip(labels, entries, leaves):
+        analog.append(idle_current(table, "idda", entry, leave))
+        digital.append(idle_current(table, "iddd", entry, leave))
+        print(f"supply: power-down {label}: VDDA {1e6 * analog[-1]:.4f} uA, "
+              f"VDDD {1e6 * digital[-1]:.4f} uA", flush=True)
+
+    # A current above the release's own start limit after the ramp is a
+    # power-down current that no limit passes, so print the worst and stop.
+    if analog[0] > IDDA_OFF_A:
+        print("supply: power-down after the supply ramp leaks, so the release and the active state "
+              "are not judged", flush=True)
+        figure("pd_ua", 1e6 * max(analog))
         return
 
     release = first_release(table)
     enable = ready_rise(table, release, flag="en")
+
+    # The last entry must come before the start-up latch can release (0.73 V at the earliest).
+    vref_third = value_at(times, table["vref"], entries[2] - SAMPLE_MARGIN_S)
+    if vref_third > INJECTING_VREF_V:
+        raise MeasureError(f"VREF is {vref_third:.3f} V when PD arrives after the second release, "
+                           f"so the start-up cell may no longer inject")
 
     active_end = entries[1]
     if enable > active_end:
@@ -80,13 +93,6 @@ def main():
         raise MeasureError(f"codes {sorted(window_codes)} during the active window, not {ACTIVE_CODE}")
     active = mean_over(times, table["idda"], window_start, window_end)
 
-    labels = ("after the supply ramp", "from active", "1 us after a release")
-    analog, digital = [], []
-    for label, entry, leave in zip(labels, entries, leaves):
-        analog.append(idle_current(table, "idda", entry, leave))
-        digital.append(idle_current(table, "iddd", entry, leave))
-        print(f"supply: power-down {label}: VDDA {1e6 * analog[-1]:.4f} uA, "
-              f"VDDD {1e6 * digital[-1]:.4f} uA", flush=True)
     print(f"supply: release {1e6 * release:.3f} us, EN {1e6 * enable:.3f} us, "
           f"code 255 {top[0]:.5f} V", flush=True)
     figure("active_ma", 1e3 * active)

@@ -165,12 +165,12 @@ def test_walk_missing_file_fails(run_folder):
 
 # supply
 
-def supply_record(second_idle=8e-9, third_idle=9e-9):
+def supply_record(second_idle=8e-9, third_idle=9e-9, third_delay=0.3e-6):
     first = 24e-6
     ready = first + 16.7e-6
     active_end = ready + 3e-6
     second_release = active_end + 22e-6
-    third_entry = second_release + 1e-6
+    third_entry = second_release + third_delay
     end = third_entry + 22e-6
     record = Record(end, step=10e-9)
     record.flag = "en"
@@ -204,14 +204,22 @@ def test_power_down_worst_of_three(run_folder, capsys, second, third, worst):
     assert figure(out, "digital_pd_ua") == pytest.approx(0.002, rel=1e-3)
 
 
-def test_power_down_leak_after_ramp_is_reported(run_folder, capsys):
-    record = supply_record()
-    record.idle_current = 1.5e-6
+@pytest.mark.parametrize("ramp, third, worst", [(1.5e-6, 2.0e-6, 2.0), (2.0e-6, 1.5e-6, 2.0)])
+def test_power_down_leak_after_ramp_is_reported(run_folder, capsys, ramp, third, worst):
+    record = supply_record(third_idle=third)
+    record.idle_current = ramp
     record.write(run_folder / "supply.dat")
     supply.main()
     out = capsys.readouterr().out
-    assert figure(out, "pd_ua") == pytest.approx(1.5, rel=1e-3)
+    assert figure(out, "pd_ua") == pytest.approx(worst, rel=1e-3)
     assert "active_ma" not in out
+
+
+def test_late_entry_after_release_fails(run_folder):
+    # VREF of the record reaches 0.67 V 1 us after the release, past the 0.5 V check.
+    supply_record(third_delay=1e-6).write(run_folder / "supply.dat")
+    with pytest.raises(MeasureError, match="may no longer inject"):
+        supply.main()
 
 
 def test_power_down_below_start_limit_runs_in_full(run_folder, capsys):

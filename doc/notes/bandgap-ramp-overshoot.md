@@ -14,11 +14,14 @@ the current, but it put a pole near 4.5 MHz on the mirror, and
 bandgap_loop_pm fell from 67.3 to 48.6 degrees at tt (`signoff sim` of
 loop_bandgap). The cancellation now has a path of its own: XCS, equal to the
 Miller capacitor, drives a diode XMN1 from VDDA, and XMN2 draws the mirrored
-current out of first. Neither carries current in steady state, so the phase
-margin is unchanged (67.0, 71.9 and 62.2 degrees at tt, ss_cold and ff_hot)
+current out of first. Neither carries current once the ramp node has
+discharged, so the phase margin is unchanged (67.0, 71.9 and 62.2 degrees at tt, ss_cold and ff_hot)
 and the ramp overshoot is 0.00 % at every corner
 (`signoff sim signoff/patina.toml startup -j 2`).
 
 Note that XMN1's node discharges slowly after the ramp through its own
-subthreshold current. At tt VREF still reads 0.12 mV low 32 us after the
-ramp, far inside the 1 % settling band.
+subthreshold current, so XMN2 draws a current out of first that falls as
+1/t. At tt VREF still reads 0.12 mV low 32 us after the ramp, far inside the
+1 % settling band, and it creeps up by about 0.3 mV from 9 to 25 us after the
+ramp, which is the drift that the linearity walk sees (about 0.007 LSB of
+INL).

@@ -128,8 +128,9 @@ of the default seed were run only with the Gray walk, and seeds 11, 23 and
 37 were not run. 
 The sample 1 run also shows VREF still rising by 0.3 mV from 10 to 26 us
 (7 to 23 us after the release, 1.03128 to 1.03159 V). That drift is a gain error of 0.03%
-during the walk, about 0.08 LSB at full scale, so it is of the order of the
-INL that a sample reads and belongs with the start-up tail of the bandgap.
+during the walk. It is the slow discharge of the ramp-cancellation node in
+the bandgap amplifier (bandgap-ramp-overshoot.md), and a drift that grows as
+the walk goes adds about 0.007 LSB to the endpoint INL.
 
 ## Staggered edges
 
