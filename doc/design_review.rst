@@ -69,8 +69,9 @@ work, the item stands in ``signoff/pending``.
        ramp, from active and 1 us after a release, and reports the worst.
        Fault ``startup_clamp_open`` leaves out the start-up cell's
        power-down pull-down on the injector gate, in the schematic and the
-       layout script, and must fail pd_current; in a scratch run the injector
-       gate floated up on the ramp and the macro drew 1.03 uA at ff_hot.
+       layout script, and must fail pd_current; planted, it reads 1.03 uA
+       after the ramp and 5.23 uA when PD arrives while the cell injects, at
+       ff_hot.
    * - DR6
      - A DC operating point in power-down can stall and leave latches
        metastable, and a dead output equals its own final value, so a
