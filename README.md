@@ -17,6 +17,42 @@ the dump, and VOUT develops across the internal load RL.
  bandgap (core, amplifier, start-up) --VREF--> ref_amp --VG--> ref_branch (follower, 16-unit master) --VSET--> RSET
 ```
 
+## Results
+
+The figures come from `.ci/run` on a clean clone of this commit's code (48
+minutes on 8 cores; `signoff run signoff/patina.toml`, build/signoff/patina/spec/table.md,
+and `signoff run signoff/bandgap.toml`). The bandgap cell is simulated from
+its drawn and extracted layout wherever a bench holds it, the other blocks
+from their schematics. The loop benches place the bandgap's schematic pieces,
+since they break the loop inside the cell.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| vref_tc, box TC at 3.0 and 3.6 V | at most 60 ppm/C | 11.4 | 25.5 | 10.3 | extracted core | met |
+| vref_sigma, 30 samples | at most 15 mV | 10.0 mV | | | extracted core | met |
+| vref_startup | at most 25 us | 1.71 | 2.34 | 1.84 | extracted core | met |
+| vref_startup_overshoot, releases | at most 2 %, exactly 1 | 0.11 %, 1 | 0 %, 1 | 0.63 %, 1 | extracted core | met |
+| bandgap_loop_pm | at least 45 deg | 63.8 | 68.3 | 59.3 | schematic pieces, extracted wire loads | met |
+| reference_loop_pm | at least 45 deg | 90.2 | 93.0 | 83.6 | schematic | met |
+| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | | | 0.994 | extracted core | met (0.994 to 1.005) |
+| saturation margins, master and unit | above 0 | | 97 mV | | extracted core | met |
+| fullscale_mismatch_stretch, 3 sigma | 0.96 to 1.04 V | 0.971 to 1.023 | | | extracted core | met (stretch) |
+| inl, 30 samples | at most 1.0 LSB | 0.108 in 16 samples | | | extracted core | open: 14 samples stop |
+| dnl_stretch, 30 samples | at most 0.25 LSB | 0.123 in 16 samples | | | extracted core | stretch |
+| function_typical, function_corners | at most 1 LSB | 0.0119 | 0.0117 | 0.0130 | extracted core | met |
+| wakeup | at most 25 us | 16.41 | 16.42 | 16.40 | extracted core | met |
+| pd_current | at most 0.5 uA | | | 0.117 | extracted core | met |
+| active_current | at most 0.65 mA | 0.358 | | | extracted core | met |
+| digital_leakage | reported | 0.001 uA | 0.0004 uA | 0.160 uA | extracted core | reported |
+| switch_source | at most 2.1 V | 1.548 | 1.551 | 1.517 | schematic | met |
+| model_fullscale, logic, flow rows | | | | | | not built yet |
+
+Where a single figure is given it is the worst of the three corners, at the
+corner named. READY rises 16.60 us after the PD release at every corner,
+after VOUT has settled to 0.5 LSB. `signoff run signoff/bandgap.toml` ends
+SIGNOFF PASS on the drawn core. Every row also holds at the six crossings of
+the ranges (doc/crossings.md).
+
 ## Full scale by ratios
 
 The full scale is
@@ -29,54 +65,74 @@ its corners and its temperature coefficient cancel, and
 FS = 255 * 3 / (16 * 50) * VREF = 0.95625 * VREF. Only VREF, a segment-count
 ratio and a device-count ratio set the full scale. The counts were chosen
 after VREF was simulated (1.0454 V at tt), which centres the full scale at
-0.9997 V. The bandgap's own R2/R1 is 43 against 6 equal rppd segments, set by
+0.9997 V. The master and every unit source sit on the same VBP, and their
+cascodes on a VBC made from a copy of the unit current, so the mirror ratio
+holds from -40 to 125 C with at least 97 mV of saturation margin. The bandgap's own R2/R1 is 43 against 6 equal rppd segments, set by
 simulation for the flattest VREF from -40 to 125 C on this kit's npn13G2.
 
-## Results
+## Drawn core
 
-The figures come from the run logs of `.ci/run` on a clean clone
-(`signoff run signoff/patina.toml`, build/signoff/patina/spec/), on the
-schematic with estimated wire loads, since no block is drawn yet. That run
-used the reference-loop bench before it was given KLU, so its ss_cold point
-timed out; the figure given for it is from `signoff sim` of the current bench.
+The bandgap cell (core, error amplifier and start-up cell) is drawn by
+`scripts/layout_bandgap.py` from the kit's own cells: the npn13G2 cell of
+sg13g2_pr.gds, and KLayout PCells for the MOS devices, rppd segments and MIM
+capacitors. The npn array is 11 by 13 cells. Q1 is the centre 3 by 3 of a 9
+by 9 block whose other 72 cells are Q2, Q3 is the row of 9 above it, and a
+ring of dummies with one more dummy row below keeps the block symmetric. The
+shared rings between the cells are contacted as substrate ties. R1 and R2
+are 6 and 43 equal segments interdigitated in one row with a dummy at each
+end, and the amplifier's input pair is split into four halves placed A B B A.
+Each row of devices has its own Metal2 tracks, and one Metal3 trunk a net at
+the left joins them.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| vref_tc, box TC at 3.0 and 3.6 V | at most 60 ppm/C | 11.5 | 25.5 | 10.3 | met on the schematic |
-| vref_sigma, 30 samples | at most 15 mV | 10.9 mV (mean 1.0448 V) | | | met on the schematic |
-| vref_startup | at most 25 us | 2.17 | 3.17 | 1.60 | met on the schematic |
-| bandgap_loop_pm | at least 45 deg | 67.4 | 72.2 | 62.6 | met on the schematic |
-| reference_loop_pm | at least 45 deg | 77.9 | 83.3 (signoff sim) | 71.9 | met on the schematic |
-| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | 0.9984 to 1.0005 | 1.0025 to 1.0074 | 0.9959 to 0.9971 | met on the schematic |
-| inl, 30 samples | at most 1.0 LSB | 0.103 in 14 samples | | | open: 16 samples stopped |
-| dnl_stretch, 30 samples | at most 0.25 LSB | 0.188 in 14 samples | | | stretch |
-| function_typical, function_corners | at most 1 LSB | 0.00053 | 0.00054 | 0.0017 | met on the schematic |
-| wakeup | at most 25 us | 16.41 | 16.42 | 16.40 | met on the schematic |
-| pd_current | at most 0.5 uA | | | 0.091 | met on the schematic |
-| active_current | at most 0.65 mA | 0.351 | | | met on the schematic |
-| digital_leakage | reported | 0.0007 uA | | 0.18 uA | reported |
-| model_fullscale, logic, flow rows | | | | | not built yet |
+![Drawn bandgap core](doc/bandgap_layout.png)
 
-READY rises 16.60 us after the PD release at every corner, after VOUT has
-settled to 0.5 LSB.
+`signoff run signoff/bandgap.toml` checks the drawn core alone: the kit's DRC
+deck, an LVS match, the extraction, and vref_tc on the extracted netlist. It
+ends SIGNOFF PASS. signoff/patina.toml simulates the same extraction wherever
+a bench holds the bandgap, except the two loop benches, which must break the
+loop inside the cell and so place its schematic pieces with the extracted
+wire loads. The project's own rules for LU.b and the wide-metal spacing are
+in `rules/patina.drc`. signoff's analog configuration cannot run such a deck,
+so `make layout-rules` runs it in CI and fails on any marker. The picture
+above is drawn by `scripts/plot_layout.py` (`make layout-plot`).
 
 ## Commands
 
-You need the tool `signoff` on your PATH, with ngspice 45, Icarus Verilog 13
-and the IHP SG13G2 kit in `$PDK_ROOT`. Only the verdict SIGNOFF PASS on the
-last line of `signoff run` is signed off; SIGNOFF OPEN means that every failing
-item stands in `signoff/pending`.
+You need the tool `signoff` on your PATH, with ngspice 45, Icarus Verilog 13,
+KLayout with its Python module, and the IHP SG13G2 kit in `$PDK_ROOT`. Only
+the verdict SIGNOFF PASS on the last line of `signoff run` is signed off;
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make function` | builds the sequencer for co-simulation and runs the whole circuit at tt, then prints its table |
-| `make ci` | what CI runs: builds from source, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make ci` | what CI runs: builds from source (the sequencer, the array netlist, the drawn core), runs the measurement tests and the own layout rules, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the bandgap core into build/layout/bandgap.gds |
+| `make layout-rules` | runs the own LU.b and wide-metal rules on the drawn core |
+| `make crossings` | runs each block's shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
 
-CI runs on 8 cores. One linearity sample, a transient walk through the 256
-codes, takes 3.4 to 4 minutes at tt, and one whole-circuit run (wakeup at
-ss_cold, 37.5 us) takes 9 minutes 19 seconds, each on one core (signoff sim,
-schematic). The whole CI run took 56 minutes (341 CPU-minutes), far
-beyond the 30-minute aim, and this stands in `signoff/pending`.
+CI runs on 8 cores. The table gives the run time of each bench in the same CI
+run, summed over its runs from the file times of its run folders. Each run is
+one ngspice thread, but eight ran at once, so the times read high against a
+quiet machine (a linearity sample took 4.7 minutes alone).
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| linearity, 30 samples (14 stopped early) | 30 | 206 |
+| fullscale, 9 points and 30 mismatch samples | 39 | 51 |
+| function | 3 | 38 |
+| wakeup | 3 | 21 |
+| bandgap, with vref_sigma | 36 | 11 |
+| level_shifter | 6 | 6 |
+| supply | 3 | 6 |
+| loop_reference, startup, loop_bandgap, switch_driver | 12 | 7 |
+| three faults | | about 10 |
+| total | | about 355 |
+
+The whole run took 48 minutes against the 30-minute aim, and its CPU time is
+near twice the 180 CPU-minutes that keep it within CI's limit on a 2-core
+machine. This stands in `signoff/pending` (row ci_time), with the linearity
+walk the part to cut.
 
 ## Pins
 
@@ -107,7 +163,10 @@ READY one cycle later, about 16.75 us after the release.
 | analog/ | one SPICE subcircuit a block; `dac_array.spice` is generated by `scripts/gen_dac_array.py` |
 | rtl/sequencer.sv | the wake-up sequencer |
 | benches/ | ngspice decks, one a bench; `whole_circuit.inc` is the harness of the whole-circuit benches |
-| measure/ | Python that turns bench records into figures (box TC, INL and DNL, settling, currents) |
-| tests/ | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | the design review and one note for each design failure met |
+| measure/ | Python that turns bench records into figures (box TC, INL and DNL, settling, currents, full scale) |
+| scripts/ | the array generator, the layout script of the bandgap core, the own-rule runner and the layout picture |
+| rules/ | the own KLayout rule deck |
+| tests/ | pytest tests of the measurement code and the own rules; `tests/faults/` holds the planted faults |
+| signoff/ | the configurations, the locked limits and the list of open items |
+| crossings/ | the configuration of the crossing runs, which CI does not run |
+| doc/ | the design review, the crossings, the layout picture and one note for each design failure met |

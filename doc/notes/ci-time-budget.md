@@ -104,3 +104,27 @@ READY is high, as the linearity bench does, which saves about 4 minutes a
 function run if it stays robust at every corner. The linearity walk needs
 fewer time points a hold, which its pulse edges set (each edge forces a
 restart of the step from 0.1 ns).
+
+## Clean-clone run
+
+The CI run on a clean clone of the code of this landing took 48 minutes on
+8 cores and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+models configuration. Its run folders give these times, summed over the runs
+of each bench while eight ran at once, so they read about 1.5 times a run on
+a quiet machine:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| linearity | 30 (14 stopped early) | 206 |
+| fullscale | 9 points and 30 mismatch samples | 51 |
+| function | 3 | 38 |
+| wakeup | 3 | 21 |
+| bandgap | 36 | 11 |
+| level_shifter | 6 | 6 |
+| supply | 3 | 6 |
+| loop_reference, startup, loop_bandgap, switch_driver | 12 | 7 |
+| three faults (startup at 3 corners, vref_sigma of 30 samples, supply at ff_hot) | | about 10 |
+
+The faults were counted above as two at 3 CPU-minutes. Three are planted in
+the models configuration, and each also rebuilds and extracts the layout.
+
