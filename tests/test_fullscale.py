@@ -165,23 +165,22 @@ def test_missing_record_fails(run_folder):
         fullscale.main()
 
 
-def test_missing_column_fails(run_folder):
-    record = Record()
-    record.write(run_folder / "fullscale.dat")
+def write_edited(run_folder, line, old, new):
+    """Write a good record, then replace the first `old` in one line."""
     path = run_folder / "fullscale.dat"
+    Record().write(path)
     lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("[vdss]", "[vth]", 1)
+    lines[line] = lines[line].replace(old, new, 1)
     path.write_text("\n".join(lines) + "\n")
+
+
+def test_missing_column_fails(run_folder):
+    write_edited(run_folder, 0, "[vdss]", "[vth]")
     with pytest.raises(MeasureError, match="no column"):
         fullscale.main()
 
 
 def test_garbled_line_fails(run_folder):
-    record = Record()
-    record.write(run_folder / "fullscale.dat")
-    path = run_folder / "fullscale.dat"
-    lines = path.read_text().splitlines()
-    lines[400] = lines[400].replace(" ", " x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    write_edited(run_folder, 400, " ", " x")
     with pytest.raises(MeasureError, match="not a number"):
         fullscale.main()
