@@ -1,12 +1,21 @@
 #!/usr/bin/env python3
 """Bandgap core layout"""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
 sys.path.append(os.path.join(KLAYOUT_TECH, "python/pycell4klayout-api/source/python"))
+
+# The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+# names and deletes them after import, so two builds at once (the fault copies) delete each
+# other's files. Each build gets a private temporary folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="patina_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
