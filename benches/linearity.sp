@@ -16,22 +16,44 @@ vbench vbench 0 pwl(0 0 {ramp} {vddd})
 vpd pd_in 0 pwl(0 {vddd} 3u {vddd} 3.001u 0)
 ven en_in 0 pwl(0 0 4u 0 4.001u {vddd})
 
-* binary walk, one code a hold
-* Step n holds code n from start + n holds, so bit b is a square wave of
-* period 2^(b+1) holds. Bit b's edge comes 10 + 3b ns after its step
-* boundary, so a reading taken on the 50 ns grid at a boundary belongs to the
-* code before it. Stagger the bits because at a carry the edges that eight
-* sources computed for one instant lay a rounding error apart, and the run
-* stopped with a time step of 6e-20 s there.
-.param start=8u hold=250n
-vbit0 code_in0 0 pulse(0 {vddd} {start+1*hold+10n} 1n 1n {1*hold-1n} {2*hold})
-vbit1 code_in1 0 pulse(0 {vddd} {start+2*hold+13n} 1n 1n {2*hold-1n} {4*hold})
-vbit2 code_in2 0 pulse(0 {vddd} {start+4*hold+16n} 1n 1n {4*hold-1n} {8*hold})
-vbit3 code_in3 0 pulse(0 {vddd} {start+8*hold+19n} 1n 1n {8*hold-1n} {16*hold})
-vbit4 code_in4 0 pulse(0 {vddd} {start+16*hold+22n} 1n 1n {16*hold-1n} {32*hold})
-vbit5 code_in5 0 pulse(0 {vddd} {start+32*hold+25n} 1n 1n {32*hold-1n} {64*hold})
-vbit6 code_in6 0 pulse(0 {vddd} {start+64*hold+28n} 1n 1n {64*hold-1n} {128*hold})
-vbit7 code_in7 0 pulse(0 {vddd} {start+128*hold+31n} 1n 1n {128*hold-1n} {256*hold})
+* walk through the codes, one code a hold
+* Code first + n is held from start + n holds. Bit b moves on a 1 ns ramp
+* 10 + 3b ns into a hold, so that at a carry no two bits share an instant:
+* with the bits on one edge every mismatch sample stopped at a carry. The
+* pulse sources only place the breakpoints of those ramps, at the start and
+* end of each ramp. A walk that stops is started again from the power-up with the
+* stopped code as its first code (see the control block).
+.param first=0 start=8u hold=250n edge=1n attempts=1
+.csparam limit={attempts}
+.func step(t, b) {floor((t - start - 10n - 3n * b) / hold)}
+.func code(n) {first + min(255 - first, max(0, n))}
+.func bit(c, b) {floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}
+.func ramp(t, b) {min(1, max(0, (t - start - 10n - 3n * b - step(t, b) * hold) / edge))}
+.func level(t, b) {bit(code(step(t, b) - 1), b) + (bit(code(step(t, b)), b) - bit(code(step(t, b) - 1), b)) * ramp(t, b)}
+.param delay0={start + 10n}
+.param delay1={start + 13n + (2 * ceil(first / 2) - first) * hold}
+.param delay2={start + 16n + (4 * ceil(first / 4) - first) * hold}
+.param delay3={start + 19n + (8 * ceil(first / 8) - first) * hold}
+.param delay4={start + 22n + (16 * ceil(first / 16) - first) * hold}
+.param delay5={start + 25n + (32 * ceil(first / 32) - first) * hold}
+.param delay6={start + 28n + (64 * ceil(first / 64) - first) * hold}
+.param delay7={start + 31n + (128 * ceil(first / 128) - first) * hold}
+vtick0 tick0 0 pulse(0 1 {delay0} {edge} {edge} {hold - edge} {2 * hold})
+vtick1 tick1 0 pulse(0 1 {delay1} {edge} {edge} {2 * hold - edge} {4 * hold})
+vtick2 tick2 0 pulse(0 1 {delay2} {edge} {edge} {4 * hold - edge} {8 * hold})
+vtick3 tick3 0 pulse(0 1 {delay3} {edge} {edge} {8 * hold - edge} {16 * hold})
+vtick4 tick4 0 pulse(0 1 {delay4} {edge} {edge} {16 * hold - edge} {32 * hold})
+vtick5 tick5 0 pulse(0 1 {delay5} {edge} {edge} {32 * hold - edge} {64 * hold})
+vtick6 tick6 0 pulse(0 1 {delay6} {edge} {edge} {64 * hold - edge} {128 * hold})
+vtick7 tick7 0 pulse(0 1 {delay7} {edge} {edge} {128 * hold - edge} {256 * hold})
+bbit0 code_in0 0 v = v(vbench) * level(time, 0)
+bbit1 code_in1 0 v = v(vbench) * level(time, 1)
+bbit2 code_in2 0 v = v(vbench) * level(time, 2)
+bbit3 code_in3 0 v = v(vbench) * level(time, 3)
+bbit4 code_in4 0 v = v(vbench) * level(time, 4)
+bbit5 code_in5 0 v = v(vbench) * level(time, 5)
+bbit6 code_in6 0 v = v(vbench) * level(time, 6)
+bbit7 code_in7 0 v = v(vbench) * level(time, 7)
 
 * pin buffers
 xbuf_pd pd pd_in vbench 0 sg13g2_buf_1
@@ -57,40 +79,83 @@ cvref vref 0 1p
 * and 0.004 LSB in a run without the wider tolerance.
 .option klu rshunt=1e12 abstol=1e-10
 
-.tran 50n {start+256*hold} 0 50n
+.tran 50n {start+(256-first)*hold} 0 50n
 
-.save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.save v(vout) v(vref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
 echo "linearity: ramp, release, and a walk through 256 codes"
-* ramp and release with the default integration
-stop when time > 5u
-run
-
-* Walk with the truncation error test relaxed, so that the step doubles after
-* each edge up to the 50 ns cap, with backward Euler and the default relative
-* tolerance. Only the end of each hold is read, where the output is the DC
-* solution. The ramp stops with a time step too small under these settings,
-* so they start once EN is up. With the project's reltol of 1e-4 the walk
-* stopped at code 244 (step 168).
-delete all
-option trtol=1e6 maxord=1 reltol=1e-3
-resume
-
-* write the output and the code pins on the 50 ns grid
-linearize
-let vout = v(vout)
-let code0 = v(code0)
-let code1 = v(code1)
-let code2 = v(code2)
-let code3 = v(code3)
-let code4 = v(code4)
-let code5 = v(code5)
-let code6 = v(code6)
-let code7 = v(code7)
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.dat vout code0 code1 code2 code3 code4 code5 code6 code7
+set appendwrite
+shell rm -f linearity.dat walk.dat
+echo "attempt first end stop" > walk.dat
+
+* Each attempt ramps the supplies, releases PD and walks from its first code.
+* A walk that stops with a time step too small at a code edge has left the
+* solution at a point from which no shorter step converges. With attempts
+* above 1 (signoff sim ... --at attempts=8), the next attempt starts again
+* from the power-up, with the code that stopped held from the start and its
+* walk 1 us later. The mismatch draw is the same after reset, because the seed
+* is set again when the deck is read. signoff counts a run that stopped once
+* as giving no value, so CI runs one attempt. The hold is that of the .param
+* line.
+let attempt = 1
+let first = 0
+let start = 8e-6
+let more = 1
+while more gt 0
+  if attempt gt 1
+    option trtol=7 maxord=2 reltol=1e-4
+    alterparam first = $&first
+    alterparam start = $&start
+    reset
+  end
+
+  * ramp and release with the default integration
+  delete all
+  stop when time > 5u
+  run
+
+  * Walk with the truncation error test relaxed, so that the step doubles after
+  * each edge up to the 50 ns cap, with backward Euler and the default relative
+  * tolerance. Only the end of each hold is read, where the output is the DC
+  * solution. The ramp stops with a time step too small under these settings,
+  * so they start once EN is up.
+  delete all
+  option trtol=1e6 maxord=1 reltol=1e-3
+  resume
+
+  * append this attempt's record at every time point
+  let vout = v(vout)
+  let vref = v(vref)
+  let code0 = v(code0)
+  let code1 = v(code1)
+  let code2 = v(code2)
+  let code3 = v(code3)
+  let code4 = v(code4)
+  let code5 = v(code5)
+  let code6 = v(code6)
+  let code7 = v(code7)
+  wrdata linearity.dat vout vref code0 code1 code2 code3 code4 code5 code6 code7
+  let tend = time[length(time) - 1]
+  let tstop = start + (256 - first) * 250e-9
+  echo "$&attempt $&first $&tend $&tstop" >> walk.dat
+
+  * go on from the code that stopped
+  let more = 0
+  let reached = first + floor((tend - start) / 250e-9)
+  if tend lt (tstop - 1e-9)
+    if reached gt first
+      if attempt lt limit
+        let more = 1
+        let first = reached
+        let start = start + 1e-6
+      end
+    end
+  end
+  let attempt = attempt + 1
+end
 echo "linearity: walk done"
 .endc
 .end
