@@ -25,6 +25,8 @@ ven en_in 0 pwl(0 0 4u 0 4.001u {vddd})
 * stopped code as its first code (see the control block).
 .param first=0 start=8u hold=250n edge=1n attempts=1
 .csparam limit={attempts}
+.csparam holdtime={hold}
+.csparam walkstart={start}
 .func step(t, b) {floor((t - start - 10n - 3n * b) / hold)}
 .func code(n) {first + min(255 - first, max(0, n))}
 .func bit(c, b) {floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}
@@ -89,26 +91,25 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 shell rm -f linearity.dat walk.dat
-echo "attempt first end stop" > walk.dat
+echo "attempt first start hold end stop" > walk.dat
 
 * Each attempt ramps the supplies, releases PD and walks from its first code.
 * A walk that stops with a time step too small at a code edge has left the
 * solution at a point from which no shorter step converges. With attempts
 * above 1 (signoff sim ... --at attempts=8), the next attempt starts again
 * from the power-up, with the code that stopped held from the start and its
-* walk 1 us later. The mismatch draw is the same after reset, because the seed
-* is set again when the deck is read. signoff counts a run that stopped once
-* as giving no value, so CI runs one attempt. The hold is that of the .param
-* line.
+* walk 10 us later, since at a high code the output still drifts by 0.01 LSB
+* a microsecond 5 us after the release. The mismatch draw is the same after
+* reset, because the seed is set again when the deck is read. signoff counts
+* a run that stopped once as giving no value, so CI runs one attempt.
 let attempt = 1
 let first = 0
-let start = 8e-6
 let more = 1
 while more gt 0
   if attempt gt 1
     option trtol=7 maxord=2 reltol=1e-4
     alterparam first = $&first
-    alterparam start = $&start
+    alterparam start = $&next
     reset
   end
 
@@ -139,18 +140,18 @@ while more gt 0
   let code7 = v(code7)
   wrdata linearity.dat vout vref code0 code1 code2 code3 code4 code5 code6 code7
   let tend = time[length(time) - 1]
-  let tstop = start + (256 - first) * 250e-9
-  echo "$&attempt $&first $&tend $&tstop" >> walk.dat
+  let tstop = walkstart + (256 - first) * holdtime
+  echo "$&attempt $&first $&walkstart $&holdtime $&tend $&tstop" >> walk.dat
 
   * go on from the code that stopped
   let more = 0
-  let reached = first + floor((tend - start) / 250e-9)
+  let reached = first + floor((tend - walkstart) / holdtime)
   if tend lt (tstop - 1e-9)
     if reached gt first
       if attempt lt limit
         let more = 1
         let first = reached
-        let start = start + 1e-6
+        let next = walkstart + 10e-6
       end
     end
   end
