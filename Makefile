@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout layout-rules layout-plot function crossings flow test signoff ci clean
+.PHONY: all rtl array layout layout-rules layout-plot function crossings flow logic test signoff ci clean
 
 all: rtl array layout
 
@@ -53,6 +53,10 @@ crossings: all
 # Run the sequencer through the stock OpenROAD flow
 flow:
 	bash flow/run_flow.sh
+
+# Build and run the model's Icarus benches
+logic:
+	bash tb/run_logic.sh build/logic
 
 # Test the measurement code
 test:
