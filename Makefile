@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout layout-rules layout-plot function crossings flow logic test signoff ci clean
+.PHONY: all rtl array layout layout-rules layout-plot function crossings vdda-dip flow logic test signoff ci clean
 
 all: rtl array layout
 
@@ -49,6 +49,12 @@ CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_hot,ff_cold,ss_mos_bcs,ff_mos_wcs
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# Run the VDDA dip bench, outside CI
+VDDA_DIP_CORNERS ?= tt
+vdda-dip: rtl layout
+	$(SIGNOFF) sim crossings/crossings.toml vdda_dip --corner $(VDDA_DIP_CORNERS) --samples 0 -j 1 --out build/vdda_dip
+	cat build/vdda_dip/spec/table.md
 
 # Run the sequencer through the stock OpenROAD flow
 flow:
