@@ -1,0 +1,133 @@
+"""Model bench: block runs, parameter fit, and the model against the transistors."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import model
+from .data import MeasureError, figure, read_table, run_dir, run_main
+from .tc import join_sweeps
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ("model_bandgap", "model_fullscale")
+BASE_PARAMS = "model/params/tt.txt"
+MODEL_SOURCES = ("tb/patina_ref_probe_tb.sv", "model/patina_ref.sv", "rtl/sequencer.sv")
+RELEASED = "v(xdut.xbg.xstart_released)"
+FULLSCALE_COLUMNS = ["v(vdda)", "v(pd)", "v(vref)", "v(vout)", RELEASED]
+DECK_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "ROOT")
+NGSPICE_FAILURE = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
+SIMULATION_TIMEOUT_S = 1500
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def write_deck(name, folder, values):
+    """Copy a deck from benches/ into the run folder with its paths filled in."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    for key in DECK_NAMES:
+        text = text.replace(f"${key}", values[key])
+    left = re.search(r"\$[A-Z_]+", text)
+    if left:
+        raise MeasureError(f"{name}.sp: {left.group(0)} is not filled in")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def ngspice(deck, folder):
+    """Run one deck in batch mode; any error in its log voids the run."""
+    log = folder / f"{deck.stem}.log"
+    print(f"model: running {deck.name}, log in {log}", flush=True)
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{deck.name} ran longer than {SIMULATION_TIMEOUT_S} s") from None
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                if NGSPICE_FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        first = failures[0] if failures else f"exit code {result.returncode}"
+        raise MeasureError(f"{deck.name} failed ({first}), see {log}")
+    print(f"model: {deck.name} done, {cpu_seconds():.0f} CPU seconds so far", flush=True)
+
+
+def cpu_seconds():
+    """CPU seconds of the simulators that this bench started."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def run_model(folder, params):
+    """Build the model probe in Icarus and run it on a parameter file."""
+    built = folder / "model_probe.vvp"
+    print(f"model: building the model probe in {built}", flush=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(built), "-s", "patina_ref_probe_tb",
+                             *(str(ROOT / source) for source in MODEL_SOURCES)],
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog stopped: {(result.stdout + result.stderr).strip()}")
+    result = subprocess.run(["vvp", "-n", str(built), f"+params={params}"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    (folder / "model_probe.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"the model stopped on {params.name}, see model_probe.log")
+    return model.probe_readings(result.stdout)
+
+
+def main():
+    folder = run_dir()
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    values = {"SIGNOFF_HEADER": environment("SIGNOFF_HEADER"), "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
+              "PDK_ROOT": environment("PDK_ROOT"), "ROOT": str(ROOT)}
+
+    # simulate the bandgap sweep and the analog top
+    for name in DECKS:
+        ngspice(write_deck(name, folder, values), folder)
+
+    # fit the VREF cubic
+    sweeps = []
+    for name in ("model_cold.dat", "model_hot.dat"):
+        table = read_table(folder / name, ["v(vref)"])
+        sweeps.append((table["scale"], table["v(vref)"]))
+    temps, volts = join_sweeps(*sweeps)
+    coefficients, residual = model.fit_cubic(temps, volts)
+    print(f"model: VREF cubic over {len(temps)} points, {1e6 * residual:.1f} uV largest residual", flush=True)
+
+    # take the gain from the analog top
+    table = read_table(folder / "model_fullscale.dat", FULLSCALE_COLUMNS)
+    release, vout, vref, gain = model.fullscale_gain(table, RELEASED)
+    print(f"model: PD released at {1e6 * release:.3f} us, start-up released once, "
+          f"VOUT {vout:.6f} V and VREF {vref:.6f} V at the end", flush=True)
+
+    # write the corner's parameters
+    base = ROOT / BASE_PARAMS
+    if not base.is_file():
+        raise MeasureError(f"{BASE_PARAMS} is missing")
+    params = folder / f"model_params_{corner}.txt"
+    params.write_text(model.params_text(corner, model.read_params(base.read_text(), BASE_PARAMS), BASE_PARAMS,
+                                        coefficients, residual, gain, vout, vref, vdd))
+    print(f"model: parameters written to {params}", flush=True)
+
+    # run the model and compare
+    model_vref, model_vout = run_model(folder, params)
+    print(f"model: {cpu_seconds():.0f} CPU seconds in the simulators", flush=True)
+    figure("vref_v", vref)
+    figure("gain", gain)
+    figure("fit_residual_uv", 1e6 * residual)
+    figure("fs_v", vout)
+    figure("fs_model_v", model_vout)
+    figure("vref_model_v", model_vref)
+    figure("fs_model_minus_transistors_mv", 1e3 * (model_vout - vout))
+    figure("fs_delta_mv", 1e3 * abs(model_vout - vout))
+
+
+if __name__ == "__main__":
+    run_main(main)

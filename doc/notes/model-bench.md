@@ -1,0 +1,73 @@
+# Model bench
+
+The model bench fits the real-number model's parameters at each corner from
+two transistor runs, writes the corner's parameter file in the run folder,
+runs the model in Icarus on that file, and compares the model's full scale
+with the transistors' own. It is a command bench (`python3 -m
+measure.model_bench`) whose decks include $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the bandgap core is the extracted one, as in the other
+benches.
+
+| Run | Deck | What it gives |
+|---|---|---|
+| bandgap with its bias loads, powered up at 27 C, then `.dc temp` out to -40 and to 125 C from that state | benches/model_bandgap.sp | VREF cubic in (T - 27 C) |
+| analog top at code 255 and 27 C, the fullscale bench's supply ramp, PD released at 7 us, EN at 8 us, 17 us in all | benches/model_fullscale.sp | VOUT and VREF over the last microsecond, gain = FS/VREF |
+| model probe in Icarus (tb/patina_ref_probe_tb.sv) on the written file | | model VOUT at code 255 and 27 C |
+
+The top's run is judged as the fullscale bench judges its own: the start-up
+cell must release exactly once, VREF must hold within 1% over the last 2 us,
+and the last two one-microsecond means of VOUT must agree within 0.4 mV. The
+cubic must stay within 1 mV of every point of the sweep, and the gain must
+lie between 0.5 and 1.5. A run that fails any of these, or an ngspice log
+with an error, a time step too small or an aborted analysis, gives no figure
+and exits with code 1.
+
+The parameter file takes the cubic and the gain from these runs. The unit
+sigma, the model's mismatch seed and both time constants are kept from
+model/params/tt.txt at every corner, since the bench runs no block that sets
+them, and the file says so.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| fs_v | transistor full scale at code 255 and 27 C |
+| fs_model_v | model VOUT at code 255 and 27 C |
+| fs_delta_mv | magnitude of the model's full scale minus the transistors' |
+| fs_model_minus_transistors_mv | the same difference with its sign |
+| gain | FS/VREF of the top's run |
+| vref_v, vref_model_v | VREF of the top's run and of the model at 27 C |
+| fit_residual_uv | largest residual of the cubic |
+
+## Results
+
+`signoff sim CONFIG model --corner C -j 1`, with the model bench added to a
+copy of signoff/patina.toml:
+
+| Corner | vref_c0 (V) | vref_v (V) | gain | fs_v (V) | fs_model_v (V) | fs_delta_mv | Residual (uV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.045344 | 1.044855 | 0.956287 | 0.999182 | 0.999761 | 0.58 | 65 |
+| ss_cold | 1.050899 | 1.050315 | 0.956275 | 1.004390 | 1.005061 | 0.67 | 72 |
+| ff_hot | 1.041880 | 1.041478 | 0.956297 | 0.995962 | 0.996459 | 0.50 | 57 |
+
+Two terms make up the difference. VREF of the bandgap alone at 27 C lies
+about 0.5 mV above VREF at the end of the top's run, which gives 0.47 mV at
+tt through the gain. VREF in the top still rises by about 55 uV/us at 17 us,
+and its bias taps carry the top's loads. The model's own draw of the unit
+errors (seed 1, 0.36% a unit) adds 0.11 mV at code 255.
+
+## Cost
+
+A corner takes about 85 CPU seconds on one core: 12 s for the bandgap sweep,
+72 s for the top's run, and under a second for Icarus. As in the fullscale
+bench, most of the top's time goes into the VDDA ramp with its corners every
+10 ns, and into the microsecond after the PD release and the one after EN.
+The 10 us after EN cost little, so a shorter run saves little time.
+
+## Limits of this cut
+
+The bench judges full scale at 27 C only. The bandgap sweep reads the core
+alone with its bias taps on diode loads, not the top, because an operating
+point of the whole top stalls in the cold (see the note on the top's
+operating point). The probes name the nodes of the extracted core
+(xstart_released), so a run with --schematic stops on them.
