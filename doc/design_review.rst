@@ -13,7 +13,9 @@ to C7. The landed circuit was then read again, its benches rerun at the
 corners and with other mismatch seeds, which gave V1 to V12, and a reading of
 the plan as changed by them gave V13 to V17. A fresh reading of the circuits,
 benches and faults as they stand after those repairs and the drawn core gave
-W1 to W4. Where the covering test is later
+W1 to W4. A reading of the changed linearity method (code pins from
+behavioural sources, readings at every time point, INL against VREF, and
+restarts of a stopped walk) gave X1 to X7. Where the covering test is later
 work, the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -407,4 +409,70 @@ work, the item stands in ``signoff/pending``.
      - low
      - Corrected to 0.39 uW and 4.4 mK at most.
      - ``doc/notes/extracted-npn-self-heating.md``.
-
+   * - X1
+     - A walk that stops at the breakpoint where bit 0 starts to move to the
+       next code has already reached the reading of the code before it. The
+       post-script dropped that hold as cut short, and the restart begins at
+       the next code, so one code went missing in most recorded stops.
+     - high
+     - A hold is dropped only when its last sample lies away from its
+       scheduled end, the walk start plus the holds walked and 10 ns, which
+       walk.dat now gives for each attempt.
+     - ``tests/test_linearity.py``: a stop at the reading of 111 keeps it,
+       a stop 60 ns into a hold drops it, and a stop inside a carry keeps
+       the hold before it.
+   * - X2
+     - The ratio VOUT/VREF was formed at every time point, where VREF can be
+       exactly 0 V in power-down, so the post-script could stop on a
+       division by zero in every sample.
+     - high
+     - The ratio is formed only at the readings, and a reading with VREF
+       under 0.9 V fails the run.
+     - ``tests/test_linearity.py``: zeros in the power-down rows give the
+       figures, and VREF at 0 V at a reading fails.
+   * - X3
+     - With each restart 1 us later, VREF at the end of each attempt's
+       first hold differs by 0.1 mV or more from the third attempt on,
+       through VREF's drift alone, so the same-die check failed on one die.
+     - medium
+     - VREF is compared at one instant, one hold after the first walk's
+       start, which every attempt spends in its first hold. An attempt that
+       stopped before then is reported as such.
+     - ``tests/test_linearity.py``: three attempts of one die with a drifting
+       VREF pass, a die 1 mV off fails, and an attempt cut before its first
+       hold ended fails with that message.
+   * - X4
+     - A movement under 0.05 LSB over the last 50 ns bounds the error left
+       only for a fast settling: with a 230 ns time constant, 0.04 LSB of
+       movement leaves 0.16 LSB.
+     - medium
+     - The error left is extrapolated from the last two 50 ns changes, and
+       must stay under 0.05 LSB. A change that does not decay counts in
+       full, and so does one under 0.001 LSB. The volts figures print their
+       own settling.
+     - ``tests/test_linearity.py``: 230 ns fails, 13 ns passes, and both
+       orders of two holds name the worse.
+   * - X5
+     - The linearity walk still costs about 4.7 CPU-minutes a sample, 141
+       for 30 samples against the plan's 90, and each restart adds about
+       1.2 minutes for its power-up.
+     - medium
+     - Not fixed. CI runs one attempt, since signoff gives no value for a
+       run that stopped even once. The cost stays in ``signoff/pending``
+       (row ci_time).
+     - README, CPU table from the CI run.
+   * - X6
+     - Nothing checked VREF itself, while the ratio divides by it, so a
+       code-dependent VREF or its numerical wander would enter the figure.
+       No DC path in the netlist makes VREF depend on the code.
+     - low
+     - VREF's second difference from reading to reading within an attempt
+       must stay under 10 uV, against about 1 uV from its drift.
+     - ``tests/test_linearity.py``: a step of 0.1 mV at code 128 fails.
+   * - X7
+     - The control block typed the hold and the walk start again, so a
+       change of the .param line alone would misplace the restarts and the
+       planned end.
+     - low
+     - The control block reads both from the deck's parameters (.csparam).
+     - Review of the deck.

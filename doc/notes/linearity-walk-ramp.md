@@ -169,3 +169,77 @@ and the device that ngspice names is never on the code path.
 
 The inl and dnl_stretch rows stay in signoff/pending with samples 1 and 5
 (0.062 and 0.046 LSB INL).
+
+## Code pins from behavioural sources, and restarts
+
+The deck now drives the code pins from behavioural sources. Code first + n
+is held from the walk start plus n holds, bit b moves on a 1 ns ramp 10 + 3b
+ns into its hold as before, and one pulse source a bit places the breakpoints
+of its ramps. The first code and the walk start are deck parameters, so a
+walk can begin at any code. A first form with every bit on one edge at the
+hold boundary stopped at the carries 7 to 8 and 15 to 16 in all four
+mismatch samples tried, so the stagger stays. The record is written at every
+time point, and the post-script skips a code that lasts under 50 ns (a code
+passed on the way while a carry's bits move one after another).
+
+A walk that stops cannot go on: the failed Newton iterations leave the
+solution at a point from which no shorter step converges, and ngspice ends the
+analysis. With the deck parameter attempts above 1 (`signoff sim ... --at
+attempts=8`), the control block then starts again from the power-up, holds
+the code that stopped from the start, and walks on from it 10 us later. The
+mismatch draw is the same after `reset`, because the seed is set again when
+the deck is read; VREF at one instant of the first holds agrees within 0.1 mV
+between attempts, or the post-script fails. Two restarts of one sample from
+codes 173 and 179 with the walk 1 us later each stopped at the same instant
+after the release, and a restart at code 64 with no delay still drifted by
+0.01 LSB a microsecond at its first reading, hence the 10 us.
+
+signoff counts a run whose log holds a time-step error as giving no value and
+does not run its post-script, so restarts cannot bring a stopped sample into
+the inl row. CI runs one attempt. The restarts serve the analysis below, whose
+figures come from the post-script run by hand on each sample's folder.
+
+INL and DNL are now taken against VREF (VOUT/VREF at each reading). VREF still
+rises by about 0.3 mV over the walk after the start-up, which bows the
+endpoint line in volts by 0.008 LSB on the nominal die (0.0103 LSB in volts,
+0.0022 LSB against VREF, `signoff sim ... linearity --samples 0`,
+build/z_nom in a scratch clone) and steps it at any restart. The volts figures
+are still printed. The settling check now extrapolates the error left at each
+reading from its last two 50 ns changes (0.0028 LSB at most on the nominal
+die, at code 128).
+
+## All 30 samples with restarts
+
+`signoff sim signoff/patina.toml linearity --corner tt --samples 30 --at
+attempts=8 -j 6` on the default seed, the seed CI uses (build/restart30 in a
+scratch clone of this deck, about 45 minutes on 6 cores). 24 samples walked
+through in their first attempt, which is all that CI runs, against 16 of 30
+with the pulse sources of the previous deck. The other six needed one to
+three restarts. The post-script, run by hand on each sample's folder, gives a
+value for every sample:
+
+| Samples | Attempts from codes | Worst INL (LSB) | Worst DNL (LSB) |
+|---|---|---|---|
+| 24 that walk through at once | 0 | 0.101 (sample 11) | 0.125 (sample 11) |
+| 4 | 0, 180 | 0.062 | 0.113 |
+| 6 | 0, 209, 241 | 0.044 | 0.053 |
+| 8 | 0, 54, 126, 224 | 0.037 | 0.032 |
+| 9 | 0, 48 | 0.041 | 0.042 |
+| 14 | 0, 232 | 0.054 | 0.069 |
+| 17 | 0, 226, 232, 254 | 0.049 | 0.038 |
+
+Over all 30 samples the worst INL is 0.101 LSB against the limit of 1.0 LSB,
+and the worst DNL 0.125 LSB against the stretch goal of 0.25 LSB. The error
+left by the settling is at most 0.0028 LSB in every sample (code 128). The
+same-die check held in each restarted sample. The six samples stay without a
+value in the inl and dnl_stretch rows, because signoff voids a run whose log
+holds any ngspice error. Seeds 11, 23 and 37 were not run.
+
+## Attempts, continued
+
+| Attempt | Samples that stop in one walk |
+|---|---|
+| code pins from behavioural sources, readings at every point (this deck) | 6 of 30 |
+| the same, every bit on one edge | 4 of 4 tried, at the carries 7 to 8 and 15 to 16 |
+| the same with restarts from the stopped code | none without a value, 1 to 3 restarts in 6 samples (own analysis, outside signoff) |
+
