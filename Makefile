@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout layout-rules layout-plot function crossings vdda-dip flow logic test signoff ci clean
+.PHONY: all rtl array layout layout-rules layout-plot datasheet-plots model-sweeps function crossings vdda-dip flow logic test signoff ci clean
 
 all: rtl array layout
 
@@ -37,6 +37,16 @@ layout-rules: layout
 # Redraw the layout picture in doc/
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/bandgap.gds doc/bandgap_layout.png
+
+# Redraw the datasheet plots from the run folders of the last signoff run
+RUN_LABEL ?= signoff run
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/patina/spec build/model_sweeps doc "$(RUN_LABEL)"
+
+# Sweep the model over every code, temperature and many mismatch draws, from
+# the parameter files that the last signoff run's model bench wrote
+model-sweeps:
+	$(PYTHON) scripts/model_sweeps.py build/model_sweeps build/signoff/patina/spec/model
 
 # Run the main job: the whole circuit at the typical corner
 function: rtl
