@@ -19,12 +19,14 @@ the dump, and VOUT develops across the internal load RL.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this commit's code (48
-minutes on 8 cores; `signoff run signoff/patina.toml`, build/signoff/patina/spec/table.md,
-and `signoff run signoff/bandgap.toml`). The bandgap cell is simulated from
-its drawn and extracted layout wherever a bench holds it, the other blocks
-from their schematics. The loop benches place the bandgap's schematic pieces,
-since they break the loop inside the cell.
+The figures come from `.ci/run` on a clean clone of commit 84c3dc6 (55
+minutes on 8 cores; `signoff run signoff/patina.toml`,
+build/signoff/patina/spec/table.md, and `signoff run signoff/bandgap.toml`).
+The bandgap cell is simulated from its drawn and extracted layout wherever a
+bench holds it, the other blocks from their schematics. The loop benches
+place the bandgap's schematic pieces, since they break the loop inside the
+cell. signoff labels a row "met on the schematic" where some of its blocks
+have no layout, which here means every block but the bandgap.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -37,21 +39,31 @@ since they break the loop inside the cell.
 | fullscale at -40, 27, 125 C | 0.96 to 1.04 V | | | 0.994 | extracted core | met (0.994 to 1.005) |
 | saturation margins, master and unit | above 0 | | 97 mV | | extracted core | met |
 | fullscale_mismatch_stretch, 3 sigma | 0.96 to 1.04 V | 0.971 to 1.023 | | | extracted core | met (stretch) |
-| inl, 30 samples | at most 1.0 LSB | 0.108 in 16 samples | | | extracted core | open: 14 samples stop |
-| dnl_stretch, 30 samples | at most 0.25 LSB | 0.123 in 16 samples | | | extracted core | stretch |
+| inl, 30 samples | at most 1.0 LSB | 0.101 in 24 samples | | | extracted core | open: 6 samples stop |
+| dnl_stretch, 30 samples | at most 0.25 LSB | 0.125 in 24 samples | | | extracted core | stretch, not measured |
 | function_typical, function_corners | at most 1 LSB | 0.0119 | 0.0117 | 0.0130 | extracted core | met |
 | wakeup | at most 25 us | 16.41 | 16.42 | 16.40 | extracted core | met |
 | pd_current | at most 0.5 uA | | | 0.117 | extracted core | met |
 | active_current | at most 0.65 mA | 0.358 | | | extracted core | met |
 | digital_leakage | reported | 0.001 uA | 0.0004 uA | 0.160 uA | extracted core | reported |
 | switch_source | at most 2.1 V | 1.548 | 1.551 | 1.517 | schematic | met |
-| model_fullscale, logic, flow rows | | | | | | not built yet |
+| model_fullscale, model against transistors | at most 3 mV | 0.58 | 0.67 | 0.50 | model and extracted core | met |
+| model_transistor_fullscale | 0.96 to 1.04 V | 0.999 | 1.004 | 0.996 | extracted core | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus, RTL in the model | met |
+| logic_pd_low_powerup | 0 unknown outputs | 3 | | | Icarus | missed (listed, stretch) |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 199.2 ns, 0.126 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
 
 Where a single figure is given it is the worst of the three corners, at the
-corner named. READY rises 16.60 us after the PD release at every corner,
-after VOUT has settled to 0.5 LSB. `signoff run signoff/bandgap.toml` ends
-SIGNOFF PASS on the drawn core. Every row also holds at the six crossings of
-the ranges (doc/crossings.md).
+corner named. In the linearity walk 24 of the 30 mismatch samples give a
+value in CI; the other six stop with a simulator time-step error at a code
+edge. Restarted from the power-up at the code where they stopped, outside
+CI, every sample gives a value, and the worst INL and DNL over all 30 are the
+same 0.101 and 0.125 LSB (doc/notes/linearity-walk-ramp.md). READY rises
+16.60 us after the PD release at every corner, after VOUT has settled to 0.5
+LSB. `signoff run signoff/bandgap.toml` ends SIGNOFF PASS on the drawn core.
+Every row also holds at the six crossings of the ranges, and the power-up
+rule holds through a VDDA dip at the three main corners (doc/crossings.md).
+The datasheet is doc/datasheet.md.
 
 ## Full scale by ratios
 
@@ -115,26 +127,28 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 CI runs on 8 cores. The table gives the run time of each bench in the same CI
 run, summed over its runs from the file times of its run folders. Each run is
-one ngspice thread, but eight ran at once, so the times read high against a
-quiet machine (a linearity sample took 4.7 minutes alone).
+one ngspice thread, but eight ran at once, so the times read about 1.5 times
+those of a quiet machine (a linearity sample takes about 5 minutes alone).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| linearity, 30 samples (14 stopped early) | 30 | 206 |
+| linearity, 30 samples (6 stopped early) | 30 | 222 |
 | fullscale, 9 points and 30 mismatch samples | 39 | 51 |
-| function | 3 | 38 |
-| wakeup | 3 | 21 |
-| bandgap, with vref_sigma | 36 | 11 |
+| function | 3 | 41 |
+| wakeup | 3 | 23 |
+| bandgap, with vref_sigma | 36 | 10 |
+| supply | 3 | 7 |
 | level_shifter | 6 | 6 |
-| supply | 3 | 6 |
-| loop_reference, startup, loop_bandgap, switch_driver | 12 | 7 |
-| three faults | | about 10 |
-| total | | about 355 |
+| model | 3 | 5 |
+| loop_reference, startup, loop_bandgap, switch_driver | 12 | 6 |
+| flow, logic | 2 | 1 |
+| five faults (vref_sigma of 30 samples, model at 3 corners twice, startup, supply, logic) | | 25 |
+| total | | about 395 |
 
-The whole run took 48 minutes against the 30-minute aim, and its CPU time is
-near twice the 180 CPU-minutes that keep it within CI's limit on a 2-core
-machine. This stands in `signoff/pending` (row ci_time), with the linearity
-walk the part to cut.
+The whole run took 55 minutes against the 30-minute aim, and its CPU time is
+more than twice the 180 CPU-minutes that keep it within CI's limit on a
+2-core machine. This stands in `signoff/pending` (row ci_time), with the
+linearity walk the part to cut.
 
 ## Pins
 
