@@ -128,3 +128,17 @@ a quiet machine:
 The faults were counted above as two at 3 CPU-minutes. Three are planted in
 the models configuration, and each also rebuilds and extracts the layout.
 
+
+## Clean-clone run of 84c3dc6
+
+The next CI run on a clean clone, with the flow, logic and model benches and
+five faults, took 55 minutes on 8 cores and about 395 run-minutes with eight
+runs at once (README, CPU table). The linearity walk took 222 of them: the
+code pins from behavioural sources let 24 of 30 samples walk through, against
+16, so more samples run to their end, and a sample costs about the same as
+before, about 27 time points a hold. The model bench adds about 5 minutes and
+its fault about 7, and the flow and logic benches about one. Nothing that was
+tried cut the walk's time points a hold: staggering the bits 1.5 ns apart in
+place of 3 ns gave 6863 time points against 6855 on the nominal die, and a
+200 ns hold 6622 with a slower settling at the carry into 128 (scratch runs
+of the linearity bench at tt, nominal die).
