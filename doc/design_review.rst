@@ -284,7 +284,10 @@ work, the item stands in ``signoff/pending``.
      - The walk starts from a supply ramp, in binary order, with the edges of
        the eight bits staggered by 3 ns, since edges computed by different
        sources for the same instant lay a rounding error apart at the major
-       carries. Some samples still stop at single-bit edges.
+       carries. Some samples still stop at single-bit edges: 6 of 30 in CI
+       once the code pins came from behavioural sources. Restarted from the
+       power-up at the stopped code, outside signoff, every sample gives a
+       value (X1 to X7).
      - Rows inl and dnl_stretch, still in ``signoff/pending``
        (``doc/notes/linearity-walk-ramp.md``).
    * - V5, V16
