@@ -124,6 +124,9 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 | `make crossings` | runs each block's shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make flow` | runs the sequencer through the stock OpenROAD flow and prints its violations and slacks |
 | `make logic` | runs the sequencer's Icarus benches inside the real-number model |
+| `make vdda-dip` | runs the VDDA dip bench at tt, outside CI (doc/crossings.md) |
+| `make model-sweeps` | runs the model over every code, temperature and 200 mismatch draws from the last signoff run's model parameters |
+| `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and the model sweeps |
 
 CI runs on 8 cores. The table gives the run time of each bench in the same CI
 run, summed over its runs from the file times of its run folders. Each run is
