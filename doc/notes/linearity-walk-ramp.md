@@ -243,3 +243,13 @@ holds any ngspice error. Seeds 11, 23 and 37 were not run.
 | the same, every bit on one edge | 4 of 4 tried, at the carries 7 to 8 and 15 to 16 |
 | the same with restarts from the stopped code | none without a value, 1 to 3 restarts in 6 samples (own analysis, outside signoff) |
 
+## Pulse sources with no pulse width place no breakpoints
+
+The breakpoint sources were first written as pulses with a width of 0 (a
+rise and a fall that fill the period, and then a rise and fall of 1 ns each).
+ngspice placed breakpoints only at the first rise and its end, and none in
+later periods, so the walk stepped 50 ns across each bit ramp and stopped at
+the first edges of every sample. Each breakpoint source now has a width of
+one bit period less the ramp, so that it rises and falls with its bit and
+places a breakpoint at the start and end of each ramp.
+
