@@ -5,9 +5,9 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout layout-rules layout-plot datasheet-plots model-sweeps function crossings vdda-dip flow logic test signoff ci clean
+.PHONY: all rtl sequencer-cells array layout layout-rules layout-plot datasheet-plots model-sweeps function crossings vdda-dip flow logic test signoff ci clean
 
-all: rtl array layout
+all: rtl sequencer-cells array layout
 
 # Build the sequencer for d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -15,6 +15,12 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Synthesise the sequencer onto the kit's cells for the supply bench
+sequencer-cells: build/sequencer_cells.spice
+
+build/sequencer_cells.spice: rtl/sequencer.sv scripts/synth_sequencer.py
+	$(PYTHON) scripts/synth_sequencer.py $@
 
 # Regenerate the unit array and require the committed copy to match
 array: | build

@@ -1,16 +1,17 @@
 PATINA-REF supply currents, power-down entered three ways
 
-* This bench is the analog top with its pin buffers and EN driven by the
-* bench in place of the sequencer, so that no clock costs time steps during
-* the 20 us of each idle window. The sequencer only gates EN, which does not
-* change the macro's state in power-down, and the active current is read at
-* code 128 with EN high as after READY.
+* This bench is the analog top with its pin buffers and the sequencer's
+* synthesised cells, but EN to the analog top is driven by the bench, so that
+* no 64-cycle count costs time steps. The sequencer only gates EN, which does
+* not change the macro's state in power-down, and the active current is read
+* at code 128 with EN high as after READY.
 .include $ROOT/analog/patina_ref.spice
 .include $ROOT/analog/dac_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/sequencer_cells.spice
 .include $ROOT/benches/whole_circuit.inc
 
-* harness without the sequencer
+* harness without the co-simulated sequencer
 .param sequencer=0
 
 * PD entries: the supply ramp, from active at 30.5 us, 0.3 us after the release at 51.5 us
@@ -21,6 +22,16 @@ vpd pd_in 0 pwl(0 {vddd} 23u {vddd} 23.001u 0 30.5u 0 30.501u {vddd} 51.5u {vddd
 * EN 5 us after the first release, once the reference has settled, where the
 * sequencer would wait 16.4 us
 ven en_in 0 pwl(0 0 28u 0 28.001u {vddd} 30.5u {vddd} 30.501u 0)
+
+* sequencer cells on the macro's VDDD, clock held low
+* The clock stays low for the whole run, so digital_pd_ua holds the cells'
+* leakage and no switching current. EN and READY of the cells only drive a
+* buffer input's worth of load.
+vclock clk_in 0 0
+xbuf_clk clk clk_in vbench 0 sg13g2_buf_1
+xsequencer vddd 0 clk pd en_sequencer ready_sequencer sequencer_cells
+cen_sequencer en_sequencer 0 3f
+cready_sequencer ready_sequencer 0 3f
 
 * code 255, then 128 from 29 us
 vcode_low code_low 0 pwl(0 {vddd} 29u {vddd} 29.001u 0)

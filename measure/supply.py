@@ -7,6 +7,7 @@ from .wholecircuit import (CODE_BITS, IDDA_OFF_A, SAMPLE_MARGIN_S, check_fullsca
 
 IDLE_DELAY_S = 20e-6
 IDLE_WINDOW_S = 1e-6
+IDLE_GUARD_S = 0.1e-6
 ACTIVE_WINDOW_S = 1e-6
 ACTIVE_GUARD_S = 0.1e-6
 ACTIVE_CODE = 128
@@ -30,7 +31,9 @@ def power_down_entries(table):
 def idle_current(table, column, entry, leave):
     """Mean current over the window that starts IDLE_DELAY_S after entry."""
     begin = entry + IDLE_DELAY_S
-    end = min(begin + IDLE_WINDOW_S, leave)
+    # End short of the PD fall, whose edge current in the sequencer's
+    # reset inverters would otherwise outweigh their leakage.
+    end = min(begin + IDLE_WINDOW_S, leave - IDLE_GUARD_S)
     if end - begin < 0.5 * IDLE_WINDOW_S:
         raise MeasureError(f"power-down from {1e6 * entry:.2f} us lasts under {1e6 * IDLE_DELAY_S:.0f} us")
     return mean_over(table["time"], table[column], begin, end)

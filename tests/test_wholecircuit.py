@@ -165,11 +165,11 @@ def test_walk_missing_file_fails(run_folder):
 
 # supply
 
-def supply_record(second_idle=8e-9, third_idle=9e-9, third_delay=0.3e-6):
+def supply_record(second_idle=8e-9, third_idle=9e-9, third_delay=0.3e-6, second_length=22e-6):
     first = 24e-6
     ready = first + 16.7e-6
     active_end = ready + 3e-6
-    second_release = active_end + 22e-6
+    second_release = active_end + second_length
     third_entry = second_release + third_delay
     end = third_entry + 22e-6
     record = Record(end, step=10e-9)
@@ -213,6 +213,33 @@ def test_power_down_leak_after_ramp_is_reported(run_folder, capsys, ramp, third,
     out = capsys.readouterr().out
     assert figure(out, "pd_ua") == pytest.approx(worst, rel=1e-3)
     assert "active_ma" not in out
+
+
+def edge_at_second_release(record, width=60e-9, current=100e-6):
+    """A VDDD current spike of `width` centred on the PD fall after the second entry."""
+    release = record.pd_high[1][1]
+    base = record.row
+
+    def row(t):
+        values = base(t)
+        if abs(t - release) < width / 2:
+            values[-1] = current
+        return values
+    record.row = row
+    return record
+
+
+def test_pd_edge_current_is_not_leakage(run_folder, capsys):
+    # The second power-down lasts 21 us, so its idle window reaches the PD fall.
+    edge_at_second_release(supply_record(second_length=21e-6)).write(run_folder / "supply.dat")
+    supply.main()
+    assert figure(capsys.readouterr().out, "digital_pd_ua") == pytest.approx(0.002, rel=1e-3)
+
+
+def test_power_down_too_short_for_the_guard_fails(run_folder):
+    supply_record(second_length=20.55e-6).write(run_folder / "supply.dat")
+    with pytest.raises(MeasureError, match="lasts under 20 us"):
+        supply.main()
 
 
 def test_late_entry_after_release_fails(run_folder):

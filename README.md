@@ -140,7 +140,7 @@ those of a quiet machine (a linearity sample takes about 5 minutes alone).
 | function | 3 | 41 |
 | wakeup | 3 | 23 |
 | bandgap, with vref_sigma | 36 | 10 |
-| supply | 3 | 7 |
+| supply, sequencer cells with the clock held low | 3 | 7 |
 | level_shifter | 6 | 6 |
 | model | 3 | 5 |
 | loop_reference, startup, loop_bandgap, switch_driver | 12 | 6 |
@@ -191,7 +191,7 @@ release, depending on the clock's phase at the release.
 | flow/ | the sequencer's run through the stock OpenROAD flow at the slow and fast Liberty corners |
 | benches/ | ngspice decks, one a bench; `whole_circuit.inc` is the harness of the whole-circuit benches |
 | measure/ | Python that turns bench records into figures (box TC, INL and DNL, settling, currents, full scale) |
-| scripts/ | the array generator, the layout script of the bandgap core, the own-rule runner and the layout picture |
+| scripts/ | the array generator, the sequencer's synthesis to kit cells for the supply bench, the layout script of the bandgap core, the own-rule runner and the layout picture |
 | rules/ | the own KLayout rule deck |
 | tests/ | pytest tests of the measurement code and the own rules; `tests/faults/` holds the planted faults |
 | signoff/ | the configurations, the locked limits and the list of open items |
