@@ -15,6 +15,9 @@ PATINA-REF VDDA dip while active at code 255
 .param back={dip+2*fall+hold}
 .param rerelease={back+rewake}
 
+* clock through the second wake-up
+.param clock_cycles={ceil((rerelease + 21u - release) / 250n)}
+
 * pass the dip to the control block
 .csparam vdda_top={vdd}
 .csparam vdda_bottom={vdip}

@@ -35,12 +35,16 @@ xbuf_code7 code7 code_in7 vbench 0 sg13g2_buf_1
 
 .if (sequencer == 1)
 
-* 4 MHz clock from 0.9 us before the PD release
+* 4 MHz clock from 0.9 us before the PD release, 72 cycles
 * The clock is a pulse source through a kit buffer. A digital oscillator put
 * its events a rounding error away from the analog breakpoints, and the run
 * stopped with a time step too small where EN rose. The sequencer is held in
-* reset while PD is high, so earlier cycles would only cost time steps.
-vclock clk_in 0 pulse(0 {vddd} {release-0.9u} 0.2n 0.2n 124.8n 250n)
+* reset while PD is high, so earlier cycles would only cost time steps. The
+* clock stops 17.1 us after the release, one or two cycles after READY, which
+* the sequencer holds until PD. It reaches nothing but the co-simulated
+* sequencer, so later edges would only cost time steps too.
+.param clock_cycles=72
+vclock clk_in 0 pulse(0 {vddd} {release-0.9u} 0.2n 0.2n 124.8n 250n {clock_cycles})
 xbuf_clk clk clk_in vbench 0 sg13g2_buf_1
 
 * sequencer in Icarus

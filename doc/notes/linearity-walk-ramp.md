@@ -253,3 +253,45 @@ the first edges of every sample. Each breakpoint source now has a width of
 one bit period less the ramp, so that it rises and falls with its bit and
 places a breakpoint at the start and end of each ramp.
 
+
+## Gray walk with one breakpoint source
+
+With the code pins from behavioural sources, a Gray walk needs only one
+breakpoint source, since one bit moves a step and every step has its edge at
+the same instant of its hold. That would cut the time points from about 27 to
+18 a hold. It was tried on samples 1 to 6 of the default seed, each from the
+deck of `signoff sim ... linearity --samples 6` with only the walk changed and
+run by hand with the same ngspice (build/x_exp, runs g1 to g6 and t1 to t14).
+Every sample stopped within the first 52 holds, each at the first time point
+after a hold's breakpoint, with a time step too small and a device of the core
+or the PD path named:
+
+| Sample | Stopped at | Step, bit that moves |
+|---|---|---|
+| 1 | 14.01 us | 24, bit 3 falling |
+| 2 | 11.01 us | 12, bit 2 falling |
+| 3 | 20.01 us | 48, bit 4 falling |
+| 4 | 21.01 us | 52, bit 2 rising |
+| 5 | 19.01 us | 44, bit 2 falling |
+| 6 | 21.01 us | 52, bit 2 rising |
+
+Sample 2 was then run with one change at a time:
+
+| Change | Result |
+|---|---|
+| codes held after step 11 | walks to the end (72 us, 114 CPU-seconds with no code moving) |
+| walk at reltol 1e-4 | stops at step 12 |
+| no KLU | stops at step 12 |
+| pivrel 0.01, pivtol 1e-10 | stops at step 12 |
+| breakpoint 0.5 ns before the ramp | stops at that breakpoint, before the pins move |
+| 5 ns edges | stops at step 12 |
+| 10 ns edges | stops at step 16 |
+| 30 ns edges | stops at step 4 |
+| 200 ns holds | stops at step 16 |
+| vntol 1e-4 and abstol 1e-8 in the walk | stops at step 24 |
+| schematic core (no self-heating) | stops at step 12 |
+
+A stop needs a code to move, but no setting of the solver, the tolerances,
+the edges or the core removes it, and changing any of them only moves it to
+another step. The Gray walk is therefore not used. The binary walk with its
+bits 3 ns apart stays, as the form that stops least (6 of 30 samples).
