@@ -5,24 +5,27 @@
 XMF VBP VG VSET VSSA sg13_hv_nmos w=20u l=1u ng=2 $ low overdrive keeps VG within 0.6 V of VDDA at ss_cold
 
 * reference master, k = 16
-* Array units with the output switch held on and both outputs on VBP, so the
-* master repeats the unit exactly and VBP is its diode node.
-XU1 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU2 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU3 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU4 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU5 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU6 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU7 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU8 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU9 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU10 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU11 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU12 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU13 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU14 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU15 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
-XU16 VDDA VBP VBC VSSA VDDA VBP VBP dac_unit
+* Array unit sources on a group cascode and switch pair of 16 units, with the
+* output switch held on and both outputs on VBP, so the master repeats a
+* group of the array exactly and VBP is its diode node.
+XU1 VDDA VBP master dac_unit
+XU2 VDDA VBP master dac_unit
+XU3 VDDA VBP master dac_unit
+XU4 VDDA VBP master dac_unit
+XU5 VDDA VBP master dac_unit
+XU6 VDDA VBP master dac_unit
+XU7 VDDA VBP master dac_unit
+XU8 VDDA VBP master dac_unit
+XU9 VDDA VBP master dac_unit
+XU10 VDDA VBP master dac_unit
+XU11 VDDA VBP master dac_unit
+XU12 VDDA VBP master dac_unit
+XU13 VDDA VBP master dac_unit
+XU14 VDDA VBP master dac_unit
+XU15 VDDA VBP master dac_unit
+XU16 VDDA VBP master dac_unit
+XS VDDA VBC master VSSA VDDA VBP VBP dac_steer units=16
+XCS master VDDA cparasitic c=16f $ the array's drain wire estimate for 16 units
 
 * unit current replica
 XMR replica VBP VDDA VDDA sg13_hv_pmos w=3u l=7u ng=1 $ the unit source, 1 uA

@@ -14,9 +14,9 @@ VOUT_DRIFT_V = 0.4e-3
 MIN_AFTER_RELEASE_S = 8e-6
 DEVICES = {
     "master_source": "@n.xdut.xbranch.xu1.xm1.nsg13_hv_pmos",
-    "master_cascode": "@n.xdut.xbranch.xu1.xm2.nsg13_hv_pmos",
+    "master_cascode": "@n.xdut.xbranch.xs.xm2.nsg13_hv_pmos",
     "unit_source": "@n.xdut.xarray.xb7u0.xm1.nsg13_hv_pmos",
-    "unit_cascode": "@n.xdut.xarray.xb7u0.xm2.nsg13_hv_pmos",
+    "unit_cascode": "@n.xdut.xarray.xb7s.xm2.nsg13_hv_pmos",
 }
 COLUMNS = ["v(vdda)", "v(pd)", "v(vref)", "v(vout)", RELEASED] + [
     f"{device}[{value}]" for device in DEVICES.values() for value in ("vds", "vdss")]

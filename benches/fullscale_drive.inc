@@ -1,0 +1,17 @@
+* Full-scale drive: the whole-circuit harness without the sequencer
+
+.param sequencer=0
+
+* PD held for 5 us after the supply ramp, EN raised 1 us after its release
+vpd pd_in 0 pwl(0 {vddd} {release} {vddd} {release+1n} 0)
+ven en_in 0 pwl(0 0 {release+1u} 0 {release+1u+1n} {vddd})
+
+* code 255
+vcode0 code_in0 0 {vddd}
+vcode1 code_in1 0 {vddd}
+vcode2 code_in2 0 {vddd}
+vcode3 code_in3 0 {vddd}
+vcode4 code_in4 0 {vddd}
+vcode5 code_in5 0 {vddd}
+vcode6 code_in6 0 {vddd}
+vcode7 code_in7 0 {vddd}
