@@ -25,13 +25,15 @@ ven en_in 0 pwl(0 0 28u 0 28.001u {vddd} 30.5u {vddd} 30.501u 0)
 
 * sequencer cells on the macro's VDDD, clock held low
 * The clock stays low for the whole run, so digital_pd_ua holds the cells'
-* leakage and no switching current. EN and READY of the cells only drive a
-* buffer input's worth of load.
+* leakage and no switching current. EN and READY of the cells each drive a
+* kit buffer on the macro's VDDD, whose leakage counts as the cells' does.
+* With bare 3 fF loads there, the ramp stopped at ss_cold with a time step
+* too small in the core's npn array at 0.45 us.
 vclock clk_in 0 0
 xbuf_clk clk clk_in vbench 0 sg13g2_buf_1
 xsequencer vddd 0 clk pd en_sequencer ready_sequencer sequencer_cells
-cen_sequencer en_sequencer 0 3f
-cready_sequencer ready_sequencer 0 3f
+xload_en_sequencer en_sequencer_load en_sequencer vddd 0 sg13g2_buf_1
+xload_ready_sequencer ready_sequencer_load ready_sequencer vddd 0 sg13g2_buf_1
 
 * code 255, then 128 from 29 us
 vcode_low code_low 0 pwl(0 {vddd} 29u {vddd} 29.001u 0)

@@ -3,7 +3,7 @@
 * defaults, which a deck can set again after its include
 .param sequencer=1 release=7u
 
-* KLU cuts the time per step by about a quarter on the 1,300 devices of the macro
+* KLU cuts the time per step by about a quarter on the MOS devices of the macro
 .option klu
 
 * Tie every node to ground through 1 TOhm and accept 0.1 nA of current error

@@ -15,8 +15,11 @@ the plan as changed by them gave V13 to V17. A fresh reading of the circuits,
 benches and faults as they stand after those repairs and the drawn core gave
 W1 to W4. A reading of the changed linearity method (code pins from
 behavioural sources, readings at every time point, INL against VREF, and
-restarts of a stopped walk) gave X1 to X7. Where the covering test is later
-work, the item stands in ``signoff/pending``.
+restarts of a stopped walk) gave X1 to X7. The array's change to one cascode
+and one switch pair a binary group, with the full-scale bench moved onto the
+whole-circuit harness ramp, was read against the specification and the plan
+and gave Y1 to Y9. Where the covering test is later work, the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -479,3 +482,74 @@ work, the item stands in ``signoff/pending``.
      - low
      - The control block reads both from the deck's parameters (.csparam).
      - Review of the deck.
+   * - Y1
+     - The group cascode and switch pair get one mismatch draw a group in
+       place of one a unit, which could move the bit weights.
+     - none
+     - The kit scales the threshold and mobility draws with the total gate
+       area, so an N-finger device has the variance of the mean of N unit
+       draws, and a group always switches as one. Every unit source keeps
+       its own instance and draw.
+     - Linearity over 30 samples at tt in CI.
+   * - Y2
+     - The mirror ratio and the saturation margins were rerun only at tt
+       and 27 C after the change.
+     - low
+     - Each finger carries one unit current at the old width a finger, and
+       the VBC replica's diode is still one such finger.
+     - fullscale at its nine points and 30 samples in CI, and the margin
+       rows there.
+   * - Y3
+     - In silicon an isolated replica finger and the edge fingers of a
+       group device see other stress than interior fingers, a few mV of
+       VBC against the group cascodes, which the kit model cannot show.
+     - low
+     - Each group's cascode and switch pair is drawn as one lumped block
+       beside its group with a dummy finger at each end, and the replica
+       diode as an interior finger with dummies, when the array is drawn.
+     - None yet; the array is not drawn.
+   * - Y4
+     - The full-scale bench's ramp changed in the same step, and the ramp
+       with a corner every 10 ns had been added after plain ramps stopped.
+     - medium
+     - The bench takes the harness ramp that the whole-circuit benches
+       use. It ran through its six tt and ss_cold points with the old array
+       (build/x_fs2) and must run through every point and sample.
+     - fullscale, fullscale_mismatch_stretch and the model bench in CI; a
+       stop voids their rows.
+   * - Y5
+     - The speed-up was first quoted from a full-scale run that also had
+       the cheaper ramp, so the array's own share was not shown.
+     - medium
+     - A linearity sample, which keeps its own ramp, is timed alone on
+       each netlist (doc/notes/array-group-steering.md).
+     - README, CPU table from the CI run.
+   * - Y6
+     - The merged switch node had no wire estimate, while the switch
+       driver bench puts 150 fF on the same node for 128 units, so glitch
+       and settling read optimistic.
+     - low
+     - dac_steer carries 1.2 fF a unit on its switch node, and the
+       generator 1 fF a unit on each group's drain node.
+     - switch_driver, function and linearity in CI.
+   * - Y7
+     - Power-down with every unit off through VBP and VBC.
+     - none
+     - The off devices keep the same total width and length, and the
+       merged junctions are smaller, so the leakage can only fall.
+     - supply, pd_ua at ff_hot in CI.
+   * - Y8
+     - The margin rows probe only the master and bit 7, so a steer sized
+       wrong on another group would show only as INL.
+     - low
+     - A test requires each steer's size to equal the unit sources on its
+       node, in the array and in the master.
+     - ``tests/test_dac_array.py``: a steer of 64 on bit 7's 128 sources
+       is found.
+   * - Y9
+     - The README, the notes and the pending rows still told of one cascode and switch pair a unit, and the mismatch
+       samples of the default seed are new dies.
+     - low
+     - The README and the notes describe the group steer, and the records
+       and pending rows are refreshed from the CI run.
+     - README results and ``signoff/pending`` from the CI run.

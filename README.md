@@ -6,8 +6,11 @@ sensor-interface chip. Its full scale is 1.00 V untrimmed from -40 to 125 C.
 A first-order bandgap makes VREF near 1.045 V. A reference amplifier holds VREF
 across RSET through an NMOS follower, the current that results flows out of a
 diode-connected master of 16 unit sources, and its gate line VBP is shared with
-255 unit sources of 1 uA. Differential switches steer each unit to VOUT or to
-the dump, and VOUT develops across the internal load RL.
+255 unit sources of 1 uA in binary groups of 1 to 128. Each group shares one
+cascode and one differential switch pair, drawn as one finger a unit, which
+steers the group to VOUT or to the dump, and VOUT develops across the
+internal load RL. Each unit source is its own device, so it keeps its own
+mismatch.
 
 ```
  CODE[7:0] --> level_shifter x8 --> switch_driver x8 --> dac_array (255 units) --> VOUT
@@ -77,7 +80,7 @@ its corners and its temperature coefficient cancel, and
 FS = 255 * 3 / (16 * 50) * VREF = 0.95625 * VREF. Only VREF, a segment-count
 ratio and a device-count ratio set the full scale. The counts were chosen
 after VREF was simulated (1.0454 V at tt), which centres the full scale at
-0.9997 V. The master and every unit source sit on the same VBP, and their
+0.9997 V. The master and every unit source sit on the same VBP, and the group
 cascodes on a VBC made from a copy of the unit current, so the mirror ratio
 holds from -40 to 125 C with at least 97 mV of saturation margin. The bandgap's own R2/R1 is 43 against 6 equal rppd segments, set by
 simulation for the flattest VREF from -40 to 125 C on this kit's npn13G2.
