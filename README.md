@@ -22,7 +22,7 @@ mismatch.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 84c3dc6 (55
+The figures come from `.ci/run` on a clean clone of commit 9d1536e (25
 minutes on 8 cores; `signoff run signoff/patina.toml`,
 build/signoff/patina/spec/table.md, and `signoff run signoff/bandgap.toml`).
 The bandgap cell is simulated from its drawn and extracted layout wherever a
@@ -39,16 +39,16 @@ have no layout, which here means every block but the bandgap.
 | vref_startup_overshoot, releases | at most 2 %, exactly 1 | 0.11 %, 1 | 0 %, 1 | 0.63 %, 1 | extracted core | met |
 | bandgap_loop_pm | at least 45 deg | 63.8 | 68.3 | 59.3 | schematic pieces, extracted wire loads | met |
 | reference_loop_pm | at least 45 deg | 90.2 | 93.0 | 83.6 | schematic | met |
-| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | | | 0.994 | extracted core | met (0.994 to 1.005) |
-| saturation margins, master and unit | above 0 | | 97 mV | | extracted core | met |
-| fullscale_mismatch_stretch, 3 sigma | 0.96 to 1.04 V | 0.971 to 1.023 | | | extracted core | met (stretch) |
-| inl, 30 samples | at most 1.0 LSB | 0.101 in 24 samples | | | extracted core | open: 6 samples stop |
-| dnl_stretch, 30 samples | at most 0.25 LSB | 0.125 in 24 samples | | | extracted core | stretch, not measured |
-| function_typical, function_corners | at most 1 LSB | 0.0119 | 0.0117 | 0.0130 | extracted core | met |
-| wakeup | at most 25 us | 16.41 | 16.42 | 16.40 | extracted core | met |
-| pd_current | at most 0.5 uA | | | 0.117 | extracted core | met |
+| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | 0.998 to 0.999 | 1.002 to 1.006 | 0.994 to 0.996 | extracted core | met |
+| saturation margins, master and unit source | above 0 | 104 mV | 97 mV | 113 mV | extracted core | met |
+| fullscale_mismatch_stretch, 3 sigma | 0.96 to 1.04 V | 0.975 to 1.020 | | | extracted core | met (stretch) |
+| inl, 30 samples | at most 1.0 LSB | 0.104 in 25 samples | | | extracted core | open: 5 samples stop |
+| dnl_stretch, 30 samples | at most 0.25 LSB | 0.192 in 25 samples | | | extracted core | stretch, not measured |
+| function_typical, function_corners | at most 1 LSB | 0.0121 | 0.0118 | 0.0132 | extracted core | met |
+| wakeup | at most 25 us | 16.41 | 16.42 | 16.41 | extracted core | met |
+| pd_current | at most 0.5 uA | | | 0.103 | extracted core | met |
 | active_current | at most 0.65 mA | 0.358 | | | extracted core | met |
-| digital_leakage | reported | 0.001 uA | 0.0004 uA | 0.160 uA | extracted core | reported |
+| digital_leakage, with the sequencer's cells | reported | 0.0076 uA | 0.0007 uA | 1.44 uA | extracted core | reported |
 | switch_source | at most 2.1 V | 1.548 | 1.551 | 1.517 | schematic | met |
 | model_fullscale, model against transistors | at most 3 mV | 0.58 | 0.67 | 0.50 | model and extracted core | met |
 | model_transistor_fullscale | 0.96 to 1.04 V | 0.999 | 1.004 | 0.996 | extracted core | met |
@@ -56,17 +56,17 @@ have no layout, which here means every block but the bandgap.
 | logic_pd_low_powerup | 0 unknown outputs | 3 | | | Icarus | missed (listed, stretch) |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 199.2 ns, 0.126 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
 
-Where a single figure is given it is the worst of the three corners, at the
-corner named. In the linearity walk 24 of the 30 mismatch samples give a
-value in CI; the other six stop with a simulator time-step error at a code
-edge. Restarted from the power-up at the code where they stopped, outside
-CI, every sample gives a value, and the worst INL and DNL over all 30 are the
-same 0.101 and 0.125 LSB (doc/notes/linearity-walk-ramp.md). READY rises
-16.60 us after the PD release at every corner, after VOUT has settled to 0.5
-LSB. `signoff run signoff/bandgap.toml` ends SIGNOFF PASS on the drawn core.
-Every row also holds at the six crossings of the ranges, and the power-up
-rule holds through a VDDA dip at the three main corners (doc/crossings.md).
-The datasheet is doc/datasheet.md.
+The saturation margins are the lowest of -40, 27 and 125 C at each corner.
+In the linearity walk 25 of the 30 mismatch samples give a value in CI; the
+other five (samples 5, 6, 8, 10 and 20) stop with a simulator time-step
+error at a code edge, and signoff gives no value for a run with any ngspice
+error (doc/notes/linearity-walk-ramp.md). READY rises 16.60 us after the PD
+release at every corner, after VOUT has settled to 0.5 LSB. At ff_hot the
+sequencer's 40 cells draw 1.2 uA of the 1.44 uA VDDD power-down current.
+`signoff run signoff/bandgap.toml` ends SIGNOFF PASS on the drawn core. The
+crossings of the ranges and the VDDA dip (doc/crossings.md) were run on the
+array with a cascode and switch pair a unit and have not been run again
+since each binary group shares one. The datasheet is doc/datasheet.md.
 
 ## Full scale by ratios
 
@@ -131,30 +131,28 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 | `make model-sweeps` | runs the model over every code, temperature and 200 mismatch draws from the last signoff run's model parameters |
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and the model sweeps |
 
-CI runs on 8 cores. The table gives the run time of each bench in the same CI
-run, summed over its runs from the file times of its run folders. Each run is
-one ngspice thread, but eight ran at once, so the times read about 1.5 times
-those of a quiet machine (a linearity sample takes about 5 minutes alone).
+CI runs on 8 cores. The table gives the run time of each bench in the CI run
+of 9d1536e, summed over its runs from the file times of its run folders.
+Each run is one ngspice thread, and eight ran at once.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| linearity, 30 samples (6 stopped early) | 30 | 222 |
-| fullscale, 9 points and 30 mismatch samples | 39 | 51 |
-| function | 3 | 41 |
-| wakeup | 3 | 23 |
-| bandgap, with vref_sigma | 36 | 10 |
-| supply, sequencer cells with the clock held low | 3 | 7 |
-| level_shifter | 6 | 6 |
-| model | 3 | 5 |
-| loop_reference, startup, loop_bandgap, switch_driver | 12 | 6 |
-| flow, logic | 2 | 1 |
-| five faults (vref_sigma of 30 samples, model at 3 corners twice, startup, supply, logic) | | 25 |
-| total | | about 395 |
+| linearity, 30 samples (5 stopped early) | 30 | 87.5 |
+| function | 3 | 14.2 |
+| fullscale, 9 points and 30 mismatch samples | 39 | 13.1 |
+| bandgap, with vref_sigma | 36 | 7.7 |
+| wakeup | 3 | 7.3 |
+| level_shifter | 6 | 6.1 |
+| supply | 3 | 3.9 |
+| startup, loop_bandgap, loop_reference, switch_driver | 12 | 3.3 |
+| model, flow, logic | 5 | 2.4 |
+| five faults (vref_sigma of 30 samples, startup, supply, model, logic) | | 18.6 |
+| total | | about 164 |
 
-The whole run took 55 minutes against the 30-minute aim, and its CPU time is
-more than twice the 180 CPU-minutes that keep it within CI's limit on a
-2-core machine. This stands in `signoff/pending` (row ci_time), with the
-linearity walk the part to cut.
+The whole run took 25 minutes, against the aim of 30 minutes and a budget
+of 180 run-minutes. `signoff run signoff/patina.toml` alone took 157
+CPU-minutes of user time and 25 minutes of wall time when run outside CI on
+commit 8f4311b, the same array without the switch-node wire estimate.
 
 ## Pins
 

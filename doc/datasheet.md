@@ -6,8 +6,9 @@ sensor-interface chip. Its output runs from 0 to 1.00 V across an internal
 load, untrimmed, from -40 to 125 C. A first-order bandgap makes VREF near
 1.045 V. A reference amplifier holds VREF across RSET, and the current that
 results sets 255 unit current sources of 1 uA, binary-weighted by unit
-count. Differential switches steer each unit to VOUT or to a dump, so the
-load on the supply stays constant with code. RL and RSET are segments of
+count. Each binary group of units shares one cascode and one differential
+switch pair, which steers the group to VOUT or to a dump, so the load on
+the supply stays constant with code. RL and RSET are segments of
 one resistor array, so the full scale depends only on VREF and on ratios of
 counts. A small sequencer on the digital supply wakes the macro from
 power-down and tells you when the output is valid.
@@ -78,7 +79,7 @@ PD high, PD falls at 7 us, VREF starts within about 2 us, and READY rises
 
 Each figure names the run behind it and the netlist it was taken on. "CI"
 is `signoff run signoff/patina.toml` in the clean-clone CI run of commit
-84c3dc6 recorded in the README (build/signoff/patina/spec/table.md). The corners are tt (3.3 V,
+9d1536e recorded in the README (build/signoff/patina/spec/table.md). The corners are tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C, VDDD 1.08 V) and ff_hot (3.6 V, 125 C, VDDD
 1.32 V), with the passives and the npn at their matching worst cases. Min and
 max are over those corners and, where a bench sweeps it, over temperature.
@@ -90,26 +91,26 @@ max are over those corners and, where a bench sweeps it, over temperature.
 | VREF sigma | tt, 30 mismatch samples | | 10.0 | | mV | CI, extracted core |
 | VREF start-up from PD release | | | 1.71 | 2.34 | us | CI, extracted core |
 | Full scale, code 255 | -40, 27 and 125 C | 0.994 | 0.999 | 1.005 | V | CI, extracted core |
-| Full scale, mean plus and minus 3 sigma | tt, 30 mismatch samples | 0.971 | | 1.023 | V | CI, extracted core |
-| INL, endpoint line | tt, worst of 30 mismatch samples | | | 0.101 | LSB | own analysis with restarts, extracted core |
-| DNL | tt, worst of 30 mismatch samples | | | 0.125 | LSB | own analysis with restarts, extracted core |
+| Full scale, mean plus and minus 3 sigma | tt, 30 mismatch samples | 0.975 | | 1.020 | V | CI, extracted core |
+| INL, endpoint line | tt, worst of 30 mismatch samples | | | 0.104 | LSB | CI, and own analysis with restarts, extracted core |
+| DNL | tt, worst of 30 mismatch samples | | | 0.192 | LSB | CI, and own analysis with restarts, extracted core |
 | Output error after READY | code walk, every corner | | | 0.013 | LSB | CI, whole circuit |
 | Wake-up, release to VOUT within 0.5 LSB | code 255 | 16.40 | 16.41 | 16.42 | us | CI, whole circuit |
 | Active VDDA current | tt, code 128 | | 0.358 | | mA | CI, whole circuit |
-| Power-down VDDA current | ff_hot, worst of three entries | | | 0.117 | uA | CI, whole circuit |
-| VDDD current in power-down | level shifters; the sequencer's cells not counted | 0.0004 | 0.001 | 0.160 | uA | CI, whole circuit |
+| Power-down VDDA current | ff_hot, worst of three entries | | | 0.103 | uA | CI, whole circuit |
+| VDDD current in power-down | level shifters and the sequencer's cells, clock stopped | 0.0007 | 0.0076 | 1.44 | uA | CI, whole circuit |
 | Bandgap loop phase margin | | 59.3 | 63.8 | 68.3 | deg | CI, schematic pieces with extracted loads |
 | Reference loop phase margin | | 83.6 | 90.2 | 93.0 | deg | CI, schematic |
-| Full scale, code 255, every 5 C | -40 to 125 C | 0.9947 | 0.9998 | 1.0063 | V | model, `make model-sweeps` on the CI run's model parameters |
+| Full scale, code 255, every 5 C | -40 to 125 C | 0.9947 | 0.9999 | 1.0063 | V | model, `make model-sweeps` on the CI run's model parameters |
 | Model against transistors, full scale | 27 C | | 0.58 | 0.67 | mV | CI, model bench |
 
 The INL and DNL come from the linearity walk of all 256 codes on the
 transistors in each of 30 mismatch samples at tt, taken against VREF. In CI
-24 of the 30 samples walk through and give at most the figures above; the
-other six stop with a simulator time-step error at a code edge and give no
-value in CI. Restarted from the power-up at the code where they stopped,
-outside CI, all 30 give values, and the worst is the one given
-(doc/notes/linearity-walk-ramp.md).
+25 of the 30 samples walk through, and the worst of them (sample 24) gives
+the figures above. The other five stop with a simulator time-step error at a
+code edge and give no value in CI. Restarted from the power-up at the code
+where they stopped, outside CI, they give 0.020 to 0.098 LSB of INL and at
+most 0.121 LSB of DNL (doc/notes/linearity-walk-ramp.md).
 
 ![VREF against temperature](datasheet_vref.png)
 
@@ -142,8 +143,8 @@ inside the model in Icarus. `make model-sweeps` runs the model over every
 code and every 5 C from -40 to 125 C at each corner, and over 200 draws of
 the unit errors at tt, with the unit sigma of 0.36% that the model carries.
 Its worst INL over those draws is 0.109 LSB (median 0.045 LSB), against
-0.101 LSB (median 0.055 LSB) for the 24 transistor samples that CI measures;
-the six samples measured with restarts lie between 0.037 and 0.062 LSB.
+0.104 LSB (median 0.066 LSB) for the 25 transistor samples that CI measures;
+the five samples measured with restarts lie between 0.020 and 0.098 LSB.
 
 ![INL over mismatch, model and transistors](datasheet_model_inl.png)
 
@@ -154,10 +155,11 @@ the six samples measured with restarts lie between 0.037 and 0.062 LSB.
   corner at every corner. The unit sigma comes from the bit weights of two
   linearity samples only.
 - The whole-circuit benches and the linearity walk were not run at the
-  crossings of the ranges; the other blocks were (doc/crossings.md).
+  crossings of the ranges; the other blocks were (doc/crossings.md), on the
+  array with a cascode and switch pair a unit.
 - The linearity walk was run with the default seed only; seeds 11, 23 and 37
   were not run.
-- The digital supply current counts the level shifters' VDDD side and the
-  bench's view of the sequencer in co-simulation, not the synthesised cells
-  of the sequencer.
-- The VDDA dip bench ran at the three main corners, outside CI.
+- The digital supply current is taken with the clock stopped, so it holds
+  the leakage of the sequencer's cells and no switching current.
+- The VDDA dip bench ran at the three main corners, outside CI, on the
+  array with a cascode and switch pair a unit.

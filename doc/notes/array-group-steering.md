@@ -23,6 +23,21 @@ array has 279 devices in place of 1,020.
 | margins, master and unit cascode | 486.67, 1301.8 mV | 486.80, 1302.0 mV |
 | fullscale run, CPU | 70.5 s (own ramp) | 24.9 s (harness ramp) |
 
+The full-scale figure mixes two changes. The array's own share shows in the
+benches that kept their stimulus, from the run folders of two CI runs on a
+clean clone, each with eight runs at once:
+
+| Bench | CI of 84c3dc6, per-unit array | CI of 9d1536e, group steer |
+|---|---|---|
+| linearity, a sample | 7.4 run-minutes | 2.9 run-minutes |
+| function, a corner | 13.7 run-minutes | 4.7 run-minutes |
+| wakeup, a corner | 7.7 run-minutes | 2.4 run-minutes |
+| whole CI run | 55 minutes, about 395 run-minutes | 25 minutes, about 164 run-minutes |
+
+The function and wakeup benches also stop the clock after READY, which
+saves about 14% of a wakeup run on its own (322 against 374 CPU-seconds at
+tt, build/x_wake and build/x_wake2).
+
 The full-scale bench also moved to the whole-circuit harness's supply ramp
 (VDDD first, then VDDA in 0.5 us), which walks its ramp in about 350 time
 points against 940 for its own ramp with a corner every 10 ns. With the
@@ -31,7 +46,9 @@ per-unit array that ramp ran through at the six tt and ss_cold points
 --at temp=27`, build/x_fs and build/x_fs3.
 
 The mismatch draws of the devices change with the netlist, so the linearity
-samples of the default seed are new dies. Six of them at tt (`signoff sim
-... linearity --samples 6 -j 6`, build/x_lin6) gave INL 0.087, 0.072, 0.094,
-0.032 and 0.071 LSB, and sample 5 stopped at 68.02 us with a time step too
-small, as six of thirty did before.
+samples of the default seed are new dies. In the CI run of 9d1536e, 25 of
+them give a value, worst INL 0.104 LSB and DNL 0.192 LSB (sample 24), and
+five (5, 6, 8, 10 and 20) stop with a time step too small at a code edge,
+against six of thirty before. The nominal die, which walked through before,
+now stops at 46.02 us (build/x_lin0), so the stops still follow the
+numerics of each die and not its circuit (linearity-walk-ramp.md).

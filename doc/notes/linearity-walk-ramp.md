@@ -295,3 +295,24 @@ A stop needs a code to move, but no setting of the solver, the tolerances,
 the edges or the core removes it, and changing any of them only moves it to
 another step. The Gray walk is therefore not used. The binary walk with its
 bits 3 ns apart stays, as the form that stops least (6 of 30 samples).
+
+## Group-steer array, CI run of 9d1536e
+
+With each binary group on one cascode and switch pair
+(array-group-steering.md) the samples of the default seed are new dies. In
+the CI run 25 of 30 walk through in one attempt, worst INL 0.104 LSB and DNL
+0.192 LSB (sample 24), and samples 5, 6, 8, 10 and 20 stop at a code edge.
+Each stopped sample was run again from the CI run's own deck with attempts=8
+and the post-script run by hand (build/restart):
+
+| Sample | Attempts from codes | INL (LSB) | DNL (LSB) |
+|---|---|---|---|
+| 5 | 0, 144, 200, 216, 224, 240 | 0.060 | 0.078 |
+| 6 | 0, 253 | 0.071 | 0.098 |
+| 8 | 0, 54, 72, 170, 234 | 0.020 | 0.021 |
+| 10 | 0, 240 | 0.098 | 0.121 |
+| 20 | 0, 10, 26, 38, 70, 114, 250 | 0.065 | 0.084 |
+
+Over all 30 samples the worst INL is 0.104 LSB against 1.0 LSB and the worst
+DNL 0.192 LSB against the stretch goal of 0.25 LSB, both in sample 24, which
+walks through in CI. The same-die VREF check held in each restarted sample.
