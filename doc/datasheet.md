@@ -116,10 +116,10 @@ most 0.121 LSB of DNL (doc/notes/linearity-walk-ramp.md).
 
 ![Transfer curve, INL and DNL](datasheet_linearity.png)
 
-The transfer curve is the worst-INL sample that CI measured. Its INL steps
-where bit 5 or a higher bit changes (codes 32, 96, 128, 160 and 224), by the
-mismatch between the large unit groups, and its largest DNL is at the carry
-into code 128.
+The transfer curve is the worst-INL sample of the 30 (sample 24, which CI
+measured). Its INL steps where bit 6 or bit 7 changes (codes 64, 128 and
+192), by the mismatch between the large unit groups, and its largest DNL,
+0.19 LSB, is at the carry into code 128.
 
 ## Drawn core
 
