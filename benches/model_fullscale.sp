@@ -9,17 +9,20 @@ Model bench, full scale at code 255 at 27 C
 .include $ROOT/benches/whole_circuit.inc
 .include $ROOT/benches/fullscale_drive.inc
 
+* code 0 from 17 us, for the output's settling
+.param code_step=17u
+
 * pins and the start-up latch of the drawn core
-.save v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released)
+.save v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released) v(code0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* power up, release, and 10 us of run at 27 C
+* power up, release, 10 us of run at 27 C, and 1.5 us at code 0
 option temp=27
-tran 5n 17u 0 50n
-wrdata model_fullscale.dat v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released)
+tran 5n 18.5u 0 50n
+wrdata model_fullscale.dat v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released) v(code0)
 .endc
 
 .end

@@ -22,6 +22,10 @@ GAIN_HIGH = 1.5
 
 PROBE_NAMES = ("vref_27", "vout_255")
 
+# A settling run must leave its band at least this far from the step's start
+MIN_STEP_BANDS = 2.0
+TAU_NAMES = ("vref_tau_ns", "vout_tau_ns")
+
 
 def fit_cubic(temps, volts, t_ref=T_ROOM):
     """Least-squares cubic of VREF in (T - t_ref): coefficients c0 to c3 and the largest residual."""
@@ -84,6 +88,32 @@ def fullscale_gain(table, released_column):
     return release, vout, vref, gain
 
 
+def settling_tau(times, values, start, final, band):
+    """First-order time constant of a step from `start`: the time it takes to
+    stay within `band` of `final`, over ln(step / band)."""
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    index = next((i for i, time in enumerate(times) if time >= start), None)
+    if index is None:
+        raise MeasureError(f"the record ends before the step at {1e6 * start:.3f} us")
+    step = abs(values[index] - final)
+    if step < MIN_STEP_BANDS * band:
+        raise MeasureError(f"the step at {1e6 * start:.3f} us moves {step:.3g}, "
+                           f"under {MIN_STEP_BANDS:g} bands of {band:.3g}")
+    outside = [i for i in range(index, len(times)) if abs(values[i] - final) > band]
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError(f"the step at {1e6 * start:.3f} us has not settled within {band:.3g} "
+                           f"by the end of the record")
+
+    # interpolate where the error passes the band
+    error_out = abs(values[last] - final)
+    error_in = abs(values[last + 1] - final)
+    share = (error_out - band) / (error_out - error_in) if error_out != error_in else 0.0
+    settled = times[last] + share * (times[last + 1] - times[last])
+    return (settled - start) / math.log(step / band)
+
+
 def read_params(text, source):
     """The `name value` pairs of a parameter file, in their order."""
     values = {}
@@ -106,12 +136,13 @@ def read_params(text, source):
     return values
 
 
-def params_text(corner, base, base_source, coefficients, residual, gain, vout, vref, vdd):
+def params_text(corner, base, base_source, coefficients, residual, gain, vout, vref, vdd, taus=None):
     """A parameter file for the model: the fitted terms, and every other term of the base as it stands."""
-    missing = [name for name in CUBIC_NAMES + ("gain",) if name not in base]
+    fitted = CUBIC_NAMES + ("gain",) + (TAU_NAMES if taus else ())
+    missing = [name for name in fitted if name not in base]
     if missing:
         raise MeasureError(f"{base_source} has no {', '.join(missing)}, so it is no model parameter file")
-    kept = [name for name in base if name not in CUBIC_NAMES + ("gain",)]
+    kept = [name for name in base if name not in fitted]
     lines = [
         f"# PATINA-REF model parameters, corner {corner}, from the model bench",
         "",
@@ -123,6 +154,18 @@ def params_text(corner, base, base_source, coefficients, residual, gain, vout, v
         "",
         f"# FS/VREF of the analog top at code 255 and 27 C ({vout:.6f} V at code 255, VREF {vref:.6f} V)",
         f"gain {gain:.9g}",
+    ]
+    if taus:
+        vref_tau, vout_tau = taus
+        lines += [
+            "",
+            "# VREF time constant of the same run, VREF within 1% of final after the PD release",
+            f"vref_tau_ns {1e9 * vref_tau:.6g}",
+            "",
+            "# VOUT time constant of the same run, VOUT within 0.5 LSB of final after a step from code 255 to 0",
+            f"vout_tau_ns {1e9 * vout_tau:.6g}",
+        ]
+    lines += [
         "",
         f"# Kept from {base_source}, since the model bench runs no block that sets them",
     ]

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import model
 from .data import MeasureError, figure, read_table, run_dir, run_main
+from .settling import crossing, mean_over
 from .tc import join_sweeps
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,7 +15,10 @@ DECKS = ("model_bandgap", "model_fullscale")
 BASE_PARAMS = "model/params/tt.txt"
 MODEL_SOURCES = ("tb/patina_ref_probe_tb.sv", "model/patina_ref.sv", "rtl/sequencer.sv")
 RELEASED = "v(xdut.xbg.xstart_released)"
-FULLSCALE_COLUMNS = ["v(vdda)", "v(pd)", "v(vref)", "v(vout)", RELEASED]
+FULLSCALE_COLUMNS = ["v(vdda)", "v(pd)", "v(vref)", "v(vout)", RELEASED, "v(code0)"]
+VREF_BAND = 0.01
+LSB_BANDS = 0.5
+CODES = 255
 DECK_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "ROOT")
 NGSPICE_FAILURE = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
 SIMULATION_TIMEOUT_S = 1500
@@ -101,11 +105,23 @@ def main():
     coefficients, residual = model.fit_cubic(temps, volts)
     print(f"model: VREF cubic over {len(temps)} points, {1e6 * residual:.1f} uV largest residual", flush=True)
 
-    # take the gain from the analog top
+    # take the gain from the analog top before its code step
     table = read_table(folder / "model_fullscale.dat", FULLSCALE_COLUMNS)
-    release, vout, vref, gain = model.fullscale_gain(table, RELEASED)
+    times = table["scale"]
+    step = crossing(times, table["v(code0)"], 0.5 * max(table["v(code0)"]), rising=False)
+    if step is None:
+        raise MeasureError("model_fullscale.dat: the code never steps to 0")
+    before = {name: [value for time, value in zip(times, column) if time < step] for name, column in table.items()}
+    release, vout, vref, gain = model.fullscale_gain(before, RELEASED)
     print(f"model: PD released at {1e6 * release:.3f} us, start-up released once, "
-          f"VOUT {vout:.6f} V and VREF {vref:.6f} V at the end", flush=True)
+          f"VOUT {vout:.6f} V and VREF {vref:.6f} V before the code step", flush=True)
+
+    # fit the settling time constants of the same run
+    vref_tau = model.settling_tau(before["scale"], before["v(vref)"], release, vref, VREF_BAND * vref)
+    final = mean_over(times, table["v(vout)"], times[-1] - 0.25e-6, times[-1])
+    vout_tau = model.settling_tau(times, table["v(vout)"], step, final, LSB_BANDS * vout / CODES)
+    print(f"model: VREF time constant {1e9 * vref_tau:.1f} ns after the release, "
+          f"VOUT {1e9 * vout_tau:.2f} ns after the step to code 0", flush=True)
 
     # write the corner's parameters
     base = ROOT / BASE_PARAMS
@@ -113,7 +129,7 @@ def main():
         raise MeasureError(f"{BASE_PARAMS} is missing")
     params = folder / f"model_params_{corner}.txt"
     params.write_text(model.params_text(corner, model.read_params(base.read_text(), BASE_PARAMS), BASE_PARAMS,
-                                        coefficients, residual, gain, vout, vref, vdd))
+                                        coefficients, residual, gain, vout, vref, vdd, (vref_tau, vout_tau)))
     print(f"model: parameters written to {params}", flush=True)
 
     # run the model and compare
@@ -127,6 +143,8 @@ def main():
     figure("vref_model_v", model_vref)
     figure("fs_model_minus_transistors_mv", 1e3 * (model_vout - vout))
     figure("fs_delta_mv", 1e3 * abs(model_vout - vout))
+    figure("vref_tau_ns", 1e9 * vref_tau)
+    figure("vout_tau_ns", 1e9 * vout_tau)
 
 
 if __name__ == "__main__":

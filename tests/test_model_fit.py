@@ -229,3 +229,52 @@ def test_model_reads_the_written_file(tmp_path):
     vref, vout = model.probe_readings(result.stdout)
     assert vref == pytest.approx(1.04, abs=1e-7)
     assert vout == pytest.approx(1.04 * 0.97, abs=1e-7)
+
+
+def exponential(tau, start=1e-6, initial=1.0, final=0.0, end=2e-6, step=1e-9):
+    times = [index * step for index in range(int(round(end / step)) + 1)]
+    values = [initial if time < start else final + (initial - final) * math.exp(-(time - start) / tau)
+              for time in times]
+    return times, values
+
+
+def test_settling_tau_of_a_known_step():
+    print("model fit: time constant of a first-order step, falling and rising")
+    for tau in (9.3e-9, 18.6e-9, 371e-9):
+        times, values = exponential(tau, end=1e-6 + 12 * tau)
+        assert model.settling_tau(times, values, 1e-6, 0.0, 1 / 510) == pytest.approx(tau, rel=0.02)
+    times, values = exponential(50e-9, initial=0.0, final=1.045)
+    assert model.settling_tau(times, values, 1e-6, 1.045, 0.01045) == pytest.approx(50e-9, rel=0.02)
+
+
+def test_settling_tau_tells_a_factor_of_two():
+    print("model fit: a step twice as slow reads twice the time constant")
+    fast = model.settling_tau(*exponential(10e-9), 1e-6, 0.0, 1 / 510)
+    slow = model.settling_tau(*exponential(20e-9), 1e-6, 0.0, 1 / 510)
+    assert slow / fast == pytest.approx(2.0, rel=0.03)
+
+
+def test_settling_tau_needs_a_step():
+    print("model fit: no step, an unsettled step and a bad band fail")
+    times, values = exponential(10e-9, initial=0.001)
+    with pytest.raises(MeasureError, match="under 2 bands"):
+        model.settling_tau(times, values, 1e-6, 0.0, 1 / 510)
+    times, values = exponential(1e-6)
+    with pytest.raises(MeasureError, match="has not settled"):
+        model.settling_tau(times, values, 1e-6, 0.0, 1 / 510)
+    with pytest.raises(MeasureError, match="ends before"):
+        model.settling_tau(times, values, 5e-6, 0.0, 1 / 510)
+    with pytest.raises(MeasureError, match="positive"):
+        model.settling_tau(times, values, 1e-6, 0.0, 0.0)
+
+
+def test_params_text_writes_fitted_time_constants():
+    print("model fit: the time constants of the run replace the base's")
+    base = model.read_params(BASE, "base.txt")
+    text = model.params_text("ff_hot", base, "base.txt", (1.05, 0, 0, 0), 60e-6, 0.956, 1.0, 1.045, 3.6,
+                             (250e-9, 12e-9))
+    values = model.read_params(text, "out.txt")
+    assert float(values["vref_tau_ns"]) == pytest.approx(250.0)
+    assert float(values["vout_tau_ns"]) == pytest.approx(12.0)
+    assert values["unit_sigma"] == "0.0036"
+    assert text.count("vref_tau_ns") == 1

@@ -150,10 +150,10 @@ the five samples measured with restarts lie between 0.020 and 0.098 LSB.
 
 ## What was not run
 
-- The model bench fits VREF against temperature and the gain at each corner,
-  but keeps the unit sigma and the settling time constants of the typical
-  corner at every corner. The unit sigma comes from the bit weights of two
-  linearity samples only.
+- The model bench fits VREF against temperature, the gain and the VREF and
+  VOUT time constants at each corner, but keeps the unit sigma of the
+  typical corner at every corner. The unit sigma comes from the bit weights
+  of two linearity samples only.
 - The whole-circuit benches and the linearity walk were not run at the
   crossings of the ranges; the other blocks were (doc/crossings.md), on the
   array with a cascode and switch pair a unit.

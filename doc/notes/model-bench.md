@@ -71,3 +71,16 @@ alone with its bias taps on diode loads, not the top, because an operating
 point of the whole top stalls in the cold (see the note on the top's
 operating point). The probes name the nodes of the extracted core
 (xstart_released), so a run with --schematic stops on them.
+
+## Time constants from the bench's own run
+
+The model bench took the VREF and VOUT time constants of the typical corner
+from the startup and wakeup benches and kept them at every corner. Its
+full-scale run now steps the code from 255 to 0 at 17 us, 1.5 us before its
+end, after the window that sets the gain, and the bench fits both time
+constants at each corner from that run: VREF's from the PD release until it
+stays within 1% of its final value, and VOUT's from the code step until it
+stays within 0.5 LSB, each over the log of the step in bands. At tt they read
+287 ns and 9.65 ns (`signoff sim signoff/patina.toml model --corner tt`,
+build/x_model), against 371 ns and 9.30 ns from the startup and wakeup
+benches, whose triggers differ. The unit sigma is still the typical corner's.
