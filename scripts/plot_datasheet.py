@@ -45,21 +45,27 @@ def vref_plot(spec, picture, label):
     figure.savefig(picture, dpi=100)
 
 
-def worst_sample(spec):
-    """The linearity sample folder with the largest INL that signoff measured."""
-    best = None
+def sample_inl(spec):
+    """The INL that signoff measured in each linearity sample folder, by folder."""
+    values = {}
     for folder in folders(spec, "linearity", "tt"):
         log = folder / "post.log"
         if not log.is_file():
             continue
-        for line in log.read_text().splitlines():
-            if line.startswith("inl_lsb = "):
-                value = float(line.split("=")[1])
-                if best is None or value > best[0]:
-                    best = (value, folder)
-    if best is None:
+        found = [float(line.split("=")[1]) for line in log.read_text().splitlines()
+                 if line.startswith("inl_lsb = ")]
+        if len(found) != 1:
+            raise SystemExit(f"plot_datasheet: {log} gives {len(found)} INL figures")
+        values[folder] = found[0]
+    if not values:
         raise SystemExit("plot_datasheet: no linearity sample gave a value")
-    return best[1]
+    return values
+
+
+def worst_sample(spec):
+    """The linearity sample folder with the largest INL that signoff measured."""
+    values = sample_inl(spec)
+    return max(values, key=values.get)
 
 
 def linearity_plot(spec, picture, label):
@@ -114,12 +120,7 @@ def model_inl_plot(spec, sweeps, picture, label):
     if not lines or lines[0] != "seed,inl_lsb,dnl_lsb":
         raise SystemExit(f"plot_datasheet: {table} has no header")
     model = [float(line.split(",")[1]) for line in lines[1:]]
-    transistors = []
-    for folder in folders(spec, "linearity", "tt"):
-        log = folder / "post.log"
-        if log.is_file():
-            transistors += [float(line.split("=")[1]) for line in log.read_text().splitlines()
-                            if line.startswith("inl_lsb = ")]
+    transistors = list(sample_inl(spec).values())
     if not model or not transistors:
         raise SystemExit("plot_datasheet: no INL of the model or of the transistors")
     print(f"plot_datasheet: model INL of {len(model)} draws from {table}, "
