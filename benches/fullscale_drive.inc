@@ -1,6 +1,6 @@
 * Full-scale drive: the whole-circuit harness without the sequencer
 
-.param sequencer=0
+.param sequencer=0 cornered_ramp=1
 
 * PD held for 5 us after the supply ramp, EN raised 1 us after its release
 vpd pd_in 0 pwl(0 {vddd} {release} {vddd} {release+1n} 0)
