@@ -16,8 +16,8 @@ benches and faults as they stand after those repairs and the drawn core gave
 W1 to W4. A reading of the changed linearity method (code pins from
 behavioural sources, readings at every time point, INL against VREF, and
 restarts of a stopped walk) gave X1 to X7. The array's change to one cascode
-and one switch pair a binary group, with the full-scale bench moved onto the
-whole-circuit harness ramp, was read against the specification and the plan
+and one switch pair a binary group, with the full-scale bench moved into the
+whole-circuit harness, was read against the specification and the plan
 and gave Y1 to Y9. Where the covering test is later work, the item stands in
 ``signoff/pending``.
 
@@ -512,11 +512,11 @@ and gave Y1 to Y9. Where the covering test is later work, the item stands in
      - The full-scale bench's ramp changed in the same step, and the ramp
        with a corner every 10 ns had been added after plain ramps stopped.
      - medium
-     - The bench takes the harness ramp that the whole-circuit benches
-       use. It ran through its six tt and ss_cold points with the old array
-       (build/x_fs2) and must run through every point and sample.
-     - fullscale, fullscale_mismatch_stretch and the model bench in CI; a
-       stop voids their rows.
+     - On the harness ramp a full-scale run stopped at the crossing of ss
+       MOS with bcs passives at -40 C, so the full-scale runs take the
+       cornered ramp again, kept in the harness as an option.
+     - fullscale, fullscale_mismatch_stretch and the model bench in CI, and
+       fullscale at the six crossings (build/crossings_fs).
    * - Y5
      - The speed-up was first quoted from a full-scale run that also had
        the cheaper ramp, so the array's own share was not shown.

@@ -38,12 +38,16 @@ The function and wakeup benches also stop the clock after READY, which
 saves about 14% of a wakeup run on its own (322 against 374 CPU-seconds at
 tt, build/x_wake and build/x_wake2).
 
-The full-scale bench also moved to the whole-circuit harness's supply ramp
-(VDDD first, then VDDA in 0.5 us), which walks its ramp in about 350 time
-points against 940 for its own ramp with a corner every 10 ns. With the
-per-unit array that ramp ran through at the six tt and ss_cold points
-(build/x_fs2). Runs: `signoff sim signoff/patina.toml fullscale --corner tt
---at temp=27`, build/x_fs and build/x_fs3.
+The full-scale bench was first moved to the whole-circuit harness's supply
+ramp (VDDD first, then VDDA in 0.5 us), which walks its ramp in about 350
+time points against 940 for its own ramp with a corner every 10 ns. It ran
+through the nine CI points and 30 samples, but at the crossing of ss MOS with
+bcs passives at -40 C it stopped in the npn array at 1.09 us (build/crossings),
+which is the case the cornered ramp was made for (fullscale-ramp-timestep.md).
+The full-scale runs therefore take the cornered ramp again, now as an option
+of the harness (cornered_ramp), and a run at tt and 27 C costs 31.7 CPU-seconds
+(build/x_fs4). Runs: `signoff sim signoff/patina.toml fullscale --corner tt
+--at temp=27`, build/x_fs, build/x_fs3 and build/x_fs4.
 
 The mismatch draws of the devices change with the netlist, so the linearity
 samples of the default seed are new dies. In the CI run of 9d1536e, 25 of

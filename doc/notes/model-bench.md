@@ -11,7 +11,7 @@ benches.
 | Run | Deck | What it gives |
 |---|---|---|
 | bandgap with its bias loads, powered up at 27 C, then `.dc temp` out to -40 and to 125 C from that state | benches/model_bandgap.sp | VREF cubic in (T - 27 C) |
-| analog top at code 255 and 27 C, the whole-circuit harness's supply ramp, PD released at 7 us, EN at 8 us, code 0 from 17 us, 18.5 us in all | benches/model_fullscale.sp | VOUT and VREF over the microsecond before the code step, gain = FS/VREF, and the VREF and VOUT time constants |
+| analog top at code 255 and 27 C, the full-scale bench's cornered supply ramp, PD released at 7 us, EN at 8 us, code 0 from 17 us, 18.5 us in all | benches/model_fullscale.sp | VOUT and VREF over the microsecond before the code step, gain = FS/VREF, and the VREF and VOUT time constants |
 | model probe in Icarus (tb/patina_ref_probe_tb.sv) on the written file | | model VOUT at code 255 and 27 C |
 
 The top's run is judged as the fullscale bench judges its own: the start-up
