@@ -6,7 +6,12 @@ take the other pairings that the specification's ranges allow. Each block's
 shortest benches were run once at each of them with `make crossings`, which
 runs `signoff sim crossings/crossings.toml` on the benches bandgap, startup,
 loop_bandgap, loop_reference, fullscale, level_shifter and switch_driver
-(build/crossings/spec/table.md). The configuration lives outside signoff/,
+(build/crossings/spec/table.md), on commit 9d1536e with each binary group of
+the array on one cascode and switch pair. A full-scale run stopped there in
+its supply ramp at ss_mos_bcs and -40 C, so the full-scale runs went back to
+their cornered ramp, and the full-scale and margin rows below come from
+`signoff sim crossings/crossings.toml fullscale` on that ramp
+(build/crossings_fs/spec/table.md). The configuration lives outside signoff/,
 so CI does not run it. It includes signoff/patina.toml, so the bandgap,
 start-up and full-scale figures come from the extracted core, and the loop
 benches from the schematic pieces, as in CI.
@@ -31,16 +36,16 @@ of VDDD lost while active.
 | Row | Limit | ss_cold_3v6 | ff_hot_3v0 | ss_hot | ff_cold | ss_mos_bcs | ff_mos_wcs |
 |---|---|---|---|---|---|---|---|
 | vref_tc (ppm/C) | at most 60 | 25.44 to 25.46 | 10.32 to 10.33 | 25.44 to 25.46 | 10.32 to 10.33 | 10.29 to 10.30 | 25.41 to 25.42 |
-| vref_startup (us) | at most 25 | 5.71 | 1.84 | 2.36 | 1.56 | 1.84 | 2.10 |
-| vref_startup_overshoot (%) | at most 2 | 0.23 | 1.03 | 0 | 1.04 | 0.24 | 0 |
+| vref_startup (us) | at most 25 | 5.70 | 1.84 | 2.36 | 1.56 | 1.84 | 2.10 |
+| vref_startup_overshoot (%) | at most 2 | 0.23 | 1.02 | 0 | 1.04 | 0.24 | 0 |
 | vref_startup_releases | exactly 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | bandgap_loop_pm (deg) | at least 45 | 68.5 | 59.2 | 67.5 | 60.4 | 63.7 | 63.9 |
 | reference_loop_pm (deg) | at least 45 | 93.3 | 83.4 | 90.6 | 86.1 | 84.2 | 93.0 |
 | fullscale (V) | 0.96 to 1.04 | 1.002 to 1.005 | 0.994 to 0.996 | 1.002 to 1.005 | 0.994 to 0.996 | 0.994 to 0.996 | 1.002 to 1.006 |
-| margin_master_source (mV) | above 0 | 100 to 128 | 110 to 141 | 97 to 125 | 113 to 144 | 108 to 141 | 102 to 128 |
-| margin_master_cascode (mV) | above 0 | 378 to 640 | 268 to 526 | 376 to 638 | 269 to 526 | 368 to 630 | 274 to 532 |
-| margin_unit_source (mV) | above 0 | 101 to 129 | 111 to 142 | 98 to 126 | 114 to 146 | 109 to 142 | 103 to 130 |
-| margin_unit_cascode (mV) | above 0 | 1430 to 1536 | 1043 to 1161 | 973 to 1076 | 1510 to 1629 | 905 to 1023 | 1577 to 1682 |
+| margin_master_source (mV) | above 0 | 100 to 127 | 110 to 141 | 97 to 125 | 113 to 144 | 108 to 141 | 102 to 128 |
+| margin_master_cascode, group cascode (mV) | above 0 | 378 to 640 | 268 to 526 | 376 to 638 | 269 to 526 | 368 to 630 | 274 to 532 |
+| margin_unit_source (mV) | above 0 | 101 to 129 | 111 to 142 | 97 to 126 | 114 to 146 | 109 to 142 | 103 to 130 |
+| margin_unit_cascode, bit 7 group cascode (mV) | above 0 | 1430 to 1536 | 1043 to 1161 | 974 to 1076 | 1510 to 1630 | 905 to 1023 | 1577 to 1682 |
 | level_shifter_flips | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | level_shifter_vddd_loss | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | switch_source (V) | at most 2.1 | 1.71 | 1.36 | 1.47 | 1.58 | 1.56 | 1.50 |

@@ -155,8 +155,7 @@ the five samples measured with restarts lie between 0.020 and 0.098 LSB.
   typical corner at every corner. The unit sigma comes from the bit weights
   of two linearity samples only.
 - The whole-circuit benches and the linearity walk were not run at the
-  crossings of the ranges; the other blocks were (doc/crossings.md), on the
-  array with a cascode and switch pair a unit.
+  crossings of the ranges; the other blocks were (doc/crossings.md).
 - The linearity walk was run with the default seed only; seeds 11, 23 and 37
   were not run.
 - The digital supply current is taken with the clock stopped, so it holds
