@@ -172,7 +172,7 @@ PD must stay high until both VDDA and VDDD are within their ranges, and must be
 asserted again, for a new wake-up, whenever either supply leaves its range.
 While READY is high, VDDA must not change faster than 0.01 V/us: the bandgap
 cancels a rising supply slope only, and at 1.3 V/us inside the range VREF
-moves by 103 mV and VOUT by 7.7 LSB at tt (`make vdda-dip`,
+moves by 103 mV and VOUT by 7.8 LSB at tt (`make vdda-dip`,
 doc/notes/vdda-slope-vref.md). At 0.013 V/us VREF moves by 1.1 mV.
 The sequencer has no reset other than PD, and READY is cleared only by PD.
 After PD falls, the sequencer passes it through two flops, counts 64 clock

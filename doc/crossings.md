@@ -95,33 +95,31 @@ VDDA starts to fall.
 | dip_ready_low | 1 if READY falls within 50 ns of PD, stays low through the dip and the new count, and stays high once it rises after the release | vdda_dip_ready, 1 | 1 | 1 | 1 |
 | dip_ready_fall_ns | READY's fall after PD | | 2.12 | 2.15 | 2.11 |
 | dip_ready_us | READY after the second release | | 16.60 | 16.60 | 16.60 |
-| dip_wake_us | VOUT within 0.5 LSB of final, after the second release | vdda_dip_wakeup, at most 25 us | 16.41 | 16.42 | 16.40 |
+| dip_wake_us | VOUT within 0.5 LSB of final, after the second release | vdda_dip_wakeup, at most 25 us | 16.41 | 16.42 | 16.41 |
 | dip_ready_margin_us | dip_ready_us less dip_wake_us | vdda_dip_ready_settled, at least 0 | 0.19 | 0.19 | 0.20 |
 | dip_rearmed | 1 if the start-up latch is armed 0.1 us before the second release | vdda_dip_rearmed, 1 | 1 | 1 | 1 |
 | dip_releases | start-up latch releases after the second release | vdda_dip_releases, exactly 1 | 1 | 1 | 1 |
 | dip_vref_shift_mv | VREF at the end less VREF before the dip | vdda_dip_vref, within 2 mV | 0.03 | 0.13 | 0.03 |
 | dip_vout_shift_lsb | VOUT at the end less VOUT before the dip | vdda_dip_vout, within 0.5 LSB | 0.007 | 0.033 | 0.007 |
-| dip_droop_lsb | largest departure of VOUT while VDDA falls inside its range with READY high | vdda_dip_droop, reported | -7.65 | -0.05 | -16.95 |
+| dip_droop_lsb | largest departure of VOUT while VDDA falls inside its range with READY high | vdda_dip_droop, reported | -7.80 | -0.06 | -17.10 |
 | dip_droop_vref_mv | the same for VREF | | -103.4 | -0.03 | -148.2 |
 | dip_pd_vref_mv | VREF 0.1 us before the second release | | -0.01 | -0.01 | -0.02 |
-| dip_pd_idda_ua | I(VDDA) 0.1 us before the second release | | 0.048 | 0.033 | 0.151 |
+| dip_pd_idda_ua | I(VDDA) 0.1 us before the second release | | 0.038 | 0.023 | 0.140 |
 | dip_pd_lag_ns | PD after VDDA leaves its range (bench) | | 0.69 | 0.82 | 0.62 |
 | dip_rewake_us | second release after VDDA is back above 3.0 V (bench) | | 2.23 | 2.00 | 2.38 |
-| ready_us, wake_us | first wake-up, as in the wake-up bench | | 16.60, 16.41 | 16.60, 16.42 | 16.60, 16.40 |
+| ready_us, wake_us | first wake-up, as in the wake-up bench | | 16.60, 16.41 | 16.60, 16.42 | 16.60, 16.41 |
 
-The figures come from one `signoff sim` run at each corner (build/h_dip/tt,
-build/h_dip/ss_cold and build/h_dip/ff_hot), which took 14.2, 15.1 and 13.7
-CPU-minutes, about 16 s a simulated microsecond. The ss_cold run was made
-with the post-script before the change in the note on the READY check, and
-its record gives the same figures with the present one. Every row holds at
+The figures come from `make vdda-dip VDDA_DIP_CORNERS=tt,ss_cold,ff_hot`,
+one `signoff sim` run at each corner on commit 9d1536e with each binary
+group of the array on one cascode and switch pair (build/vdda_dip). Every row holds at
 the three corners, so READY falls with
 PD, stays low through the dip and the new count, and rises only after VOUT
 is back within 0.5 LSB, and the start-up latch releases once more.
 
 Note that READY stays high while VDDA falls inside its range. At tt VDDA
 falls from 3.3 V at 1.3 V/us, and in the 0.23 us before it leaves its range
-VREF droops by 103 mV and VOUT by 7.65 LSB. At ff_hot it falls from 3.6 V at
-1.6 V/us, and VOUT droops by 16.95 LSB in 0.375 us. At ss_cold VDDA sits
+VREF droops by 103 mV and VOUT by 7.8 LSB. At ff_hot it falls from 3.6 V at
+1.6 V/us, and VOUT droops by 17.1 LSB in 0.375 us. At ss_cold VDDA sits
 at 3.0 V and leaves its range at once. The rule is still met, since PD
 clears READY 2.1 ns after VDDA leaves its range, but the output is not valid
 during the in-range part of the slope. The cause is in the bandgap amplifier (see the

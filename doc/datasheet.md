@@ -65,7 +65,7 @@ the output follows it within a few hundred nanoseconds.
 
 While READY is high, do not let VDDA change faster than 0.01 V/us. The
 bandgap cancels a rising supply slope only: a fall from 3.3 to 3.0 V at 1.3
-V/us moves VREF by 103 mV and VOUT at code 255 by 7.7 LSB at the typical
+V/us moves VREF by 103 mV and VOUT at code 255 by 7.8 LSB at the typical
 corner, and a rise of the same slope moves VREF by 89 mV. At 0.013 V/us VREF
 moves by 1.1 mV (0.25 LSB at code 255).
 
@@ -160,5 +160,4 @@ the five samples measured with restarts lie between 0.020 and 0.098 LSB.
   were not run.
 - The digital supply current is taken with the clock stopped, so it holds
   the leakage of the sequencer's cells and no switching current.
-- The VDDA dip bench ran at the three main corners, outside CI, on the
-  array with a cascode and switch pair a unit.
+- The VDDA dip bench ran at the three main corners, outside CI.
