@@ -57,12 +57,22 @@ def worst(values):
     return max(values, key=abs)
 
 
-def pin_codes(table, bits=BITS):
-    """The code on the CODE pins at every sample, each pin against half its high level."""
-    columns = [table[f"code{bit}"] for bit in range(bits)]
-    level = max(max(column) for column in columns)
+def pin_level(tables, bits=BITS):
+    """The highest level any CODE pin reaches in any of the tables."""
+    level = max(max(table[f"code{bit}"]) for table in tables for bit in range(bits))
     if level < 0.5:
         raise MeasureError("no code pin is ever high")
+    return level
+
+
+def pin_codes(table, bits=BITS, level=None):
+    """The code on the CODE pins at every sample, each pin against half its high level.
+
+    A walk in attempts passes the level of the whole walk, since an attempt
+    that stopped in the hold of code 0 never raises a pin."""
+    columns = [table[f"code{bit}"] for bit in range(bits)]
+    if level is None:
+        level = pin_level([table], bits)
     half = level / 2
     return [sum((columns[bit][index] > half) << bit for bit in range(bits))
             for index in range(len(table["scale"]))]
@@ -217,13 +227,14 @@ def walk_readings(tables, attempts):
     if len(tables) != len(attempts):
         raise MeasureError(f"{len(tables)} records for {len(attempts)} attempts")
     same_time = attempts[0].start + attempts[0].hold
+    level = pin_level(tables)
     readings, die_vref = [], []
     for table, attempt in zip(tables, attempts):
         times = table["scale"]
         if abs(times[-1] - attempt.end) > 1e-9:
             raise MeasureError(f"attempt {attempt.number} ends at {1e6 * times[-1]:.4f} us, "
                                f"walk.dat says {1e6 * attempt.end:.4f} us")
-        holds = hold_readings(times, pin_codes(table), {"vout": table["vout"], "vref": table["vref"]})
+        holds = hold_readings(times, pin_codes(table, level=level), {"vout": table["vout"], "vref": table["vref"]})
 
         # the pins read code 0 until the bench's VDDD is up
         while holds and holds[0].code == 0 and attempt.first != 0:

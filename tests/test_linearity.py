@@ -406,6 +406,21 @@ def test_stop_inside_a_carry_keeps_the_hold_before_it(run_folder):
     assert linearity.by_code(merged(run_folder), last) == pytest.approx(volts, abs=1e-9)
 
 
+def test_attempt_stopped_in_the_hold_of_code_0_is_resumed(run_folder, capsys):
+    # The first attempt stops where bit 0 starts to move from 0 to 1, so none
+    # of its pins is ever high, and the second walks on from code 1.
+    volts = bowed(0.4)
+    rows, first, start, stop = full_walk(volts)
+    rows = [row for row in rows if row[0] <= START + HOLD - GRID + 1e-15]
+    assert max(max(row[3:]) for row in rows) < 0.5
+    write_attempts(run_folder, [(rows, first, start, stop), restart(volts, 1, START + 10e-6)])
+    linearity.main()
+    out = capsys.readouterr().out
+    inl, _ = linearity.endpoint_errors(volts)
+    assert "2 attempt(s) from codes [0, 1]" in out
+    assert float(out.split("inl_lsb = ")[1].split()[0]) == pytest.approx(max(map(abs, inl)), rel=1e-6)
+
+
 def test_last_attempt_that_stops_leaves_codes_missing(run_folder):
     write_attempts(run_folder, [stopped_walk(bowed(0.0), 200)])
     with pytest.raises(MeasureError, match="56 codes missing, first 200"):

@@ -316,3 +316,29 @@ and the post-script run by hand (build/restart):
 Over all 30 samples the worst INL is 0.104 LSB against 1.0 LSB and the worst
 DNL 0.192 LSB against the stretch goal of 0.25 LSB, both in sample 24, which
 walks through in CI. The same-die VREF check held in each restarted sample.
+
+## Seeds 11, 23 and 37
+
+Each seed was run with restarts, `signoff sim signoff/patina.toml linearity
+--corner tt --samples 30 --seed N --at attempts=8` (build/seed11, build/seed23
+and build/seed37), and the post-script was run by hand on every sample that
+signoff voided for its stops:
+
+| Seed | One walk | With restarts | No value | Worst INL (LSB) | Worst DNL (LSB) |
+|---|---|---|---|---|---|
+| 11 | 26 | 3 | 1 (sample 110005) | 0.119 (110012) | 0.196 (110008) |
+| 23 | 23 | 6 | 1 (sample 230020) | 0.130 (230009) | 0.173 (230015) |
+| 37 | 23 | 7 | 0 | 0.117 (370016) | 0.220 (370016) |
+
+In one attempt 72 of the 90 samples walk through, against 25 of 30 with the
+default seed. Two samples stop again at each restart and are still short of
+code 255 after 8 attempts: sample 110005 stops 15 ns into every carry into
+bit 2 from code 44 on (44, 60, 72, 76, 80, 84, 88, 92), and sample 230020
+every 2 codes from 30 to 40 and then at 64. Every value lies under a fifth of
+the INL limit, and the worst DNL, 0.220 LSB, under the stretch goal of 0.25
+LSB.
+
+Sample 230015 stopped at the first edge of its walk, with none of its code
+pins ever high, and the post-script failed it for dead pins before it looked
+at the second attempt. It now takes the pins' level over the whole walk
+(`tests/test_linearity.py`, an attempt stopped in the hold of code 0).
