@@ -156,8 +156,10 @@ the five samples measured with restarts lie between 0.020 and 0.098 LSB.
   of two linearity samples only.
 - The whole-circuit benches and the linearity walk were not run at the
   crossings of the ranges; the other blocks were (doc/crossings.md).
-- The linearity walk was run with the default seed only; seeds 11, 23 and 37
-  were not run.
+- CI runs the linearity walk with the default seed. Seeds 11, 23 and 37
+  were run outside CI with restarts: 88 of their 90 samples give a value,
+  worst INL 0.130 LSB and DNL 0.220 LSB, and two stop again at every restart
+  (doc/notes/linearity-walk-ramp.md).
 - The digital supply current is taken with the clock stopped, so it holds
   the leakage of the sequencer's cells and no switching current.
 - The VDDA dip bench ran at the three main corners, outside CI.
