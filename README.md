@@ -22,7 +22,7 @@ mismatch.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 9d1536e (25
+The figures come from `.ci/run` on a clean clone of commit 24873c3 (27
 minutes on 8 cores; `signoff run signoff/patina.toml`,
 build/signoff/patina/spec/table.md, and `signoff run signoff/bandgap.toml`).
 The bandgap cell is simulated from its drawn and extracted layout wherever a
@@ -131,27 +131,25 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and the model sweeps |
 
 CI runs on 8 cores. The table gives the run time of each bench in the CI run
-of 9d1536e, summed over its runs from the file times of its run folders.
+of 24873c3, summed over its runs from the file times of its run folders.
 Each run is one ngspice thread, and eight ran at once.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| linearity, 30 samples (5 stopped early) | 30 | 87.5 |
-| function | 3 | 14.2 |
-| fullscale, 9 points and 30 mismatch samples | 39 | 13.1 |
+| linearity, 30 samples (5 stopped early) | 30 | 90.4 |
+| fullscale, 9 points and 30 mismatch samples | 39 | 22.3 |
+| function | 3 | 15.6 |
 | bandgap, with vref_sigma | 36 | 7.7 |
-| wakeup | 3 | 7.3 |
-| level_shifter | 6 | 6.1 |
-| supply | 3 | 3.9 |
+| wakeup | 3 | 7.7 |
+| level_shifter | 6 | 5.9 |
+| supply | 3 | 4.3 |
+| model | 3 | 2.7 |
 | startup, loop_bandgap, loop_reference, switch_driver | 12 | 3.3 |
-| model, flow, logic | 5 | 2.4 |
-| five faults (vref_sigma of 30 samples, startup, supply, model, logic) | | 18.6 |
-| total | | about 164 |
+| flow, logic | 2 | 0.7 |
+| five faults (vref_sigma of 30 samples, startup, supply, model, logic) | | 20.0 |
+| total | | about 181 |
 
-The whole run took 25 minutes, against the aim of 30 minutes and a budget
-of 180 run-minutes. `signoff run signoff/patina.toml` alone took 157
-CPU-minutes of user time and 25 minutes of wall time when run outside CI on
-commit 8f4311b, the same array without the switch-node wire estimate.
+The whole run took 27 minutes against the aim of 30. CPU_LINE
 
 ## Pins
 

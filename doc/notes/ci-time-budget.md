@@ -142,3 +142,13 @@ tried cut the walk's time points a hold: staggering the bits 1.5 ns apart in
 place of 3 ns gave 6863 time points against 6855 on the nominal die, and a
 200 ns hold 6622 with a slower settling at the carry into 128 (scratch runs
 of the linearity bench at tt, nominal die).
+
+## Group-steer array
+
+With each binary group of the array on one cascode and switch pair
+(array-group-steering.md), the clock stopped after READY, and the
+synthesised sequencer's cells in the supply bench, the CI run on a clean
+clone of 9d1536e took 25 minutes and about 164 run-minutes, and that of
+24873c3, with the full-scale runs back on their cornered ramp and the model
+bench's code step, 27 minutes and about 181 run-minutes (README, CPU table).
+The linearity walk is still half of it, at about 3 run-minutes a sample.
