@@ -149,7 +149,12 @@ Each run is one ngspice thread, and eight ran at once.
 | five faults (vref_sigma of 30 samples, startup, supply, model, logic) | | 20.0 |
 | total | | about 181 |
 
-The whole run took 27 minutes against the aim of 30. CPU_LINE
+The whole run took 27 minutes against the aim of 30. `signoff run
+signoff/patina.toml` on the same commit, run again on this machine after CI,
+took 168.5 CPU-minutes (user and system time) and 26 minutes, and the rest
+of CI (build, tests, the drawn core's sign-off) about 3 CPU-minutes, within
+the 180 CPU-minutes that keep CI under its limit on a 2-core machine, with
+little to spare.
 
 ## Pins
 
