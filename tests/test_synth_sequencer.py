@@ -39,8 +39,11 @@ def test_gates_match_hand_written_spice(kit):
 
 
 def test_garbled_netlist_fails(kit):
-    with pytest.raises(NetlistError, match="line 15: cannot read"):
-        convert((CASES / "gates_garbled.v").read_text(), kit)
+    # cut the netlist off inside an instance
+    text = (CASES / "gates.v").read_text()
+    cut = text[:text.index(".B_N(1'b") + len(".B_N(1'b")]
+    with pytest.raises(NetlistError, match="line 16: cannot read"):
+        convert(cut, kit)
 
 
 @pytest.mark.parametrize("old, new, message", [
