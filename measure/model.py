@@ -4,7 +4,7 @@ import math
 
 from .data import MeasureError
 from .fullscale import WINDOW_S, pd_release, settled_vout, settled_vref, single_release
-from .settling import mean_over
+from .settling import mean_over, settle_time
 
 T_ROOM = 27.0
 T_COLD = -40.0
@@ -92,7 +92,7 @@ def settling_tau(times, values, start, final, band):
     """First-order time constant of a step from `start`: the time it takes to
     stay within `band` of `final`, over ln(step / band)."""
     if band <= 0:
-        raise MeasureError("the settling band must be positive")
+        raise MeasureError("settling band must be positive")
     index = next((i for i, time in enumerate(times) if time >= start), None)
     if index is None:
         raise MeasureError(f"the record ends before the step at {1e6 * start:.3f} us")
@@ -100,18 +100,7 @@ def settling_tau(times, values, start, final, band):
     if step < MIN_STEP_BANDS * band:
         raise MeasureError(f"the step at {1e6 * start:.3f} us moves {step:.3g}, "
                            f"under {MIN_STEP_BANDS:g} bands of {band:.3g}")
-    outside = [i for i in range(index, len(times)) if abs(values[i] - final) > band]
-    last = outside[-1]
-    if last == len(times) - 1:
-        raise MeasureError(f"the step at {1e6 * start:.3f} us has not settled within {band:.3g} "
-                           f"by the end of the record")
-
-    # interpolate where the error passes the band
-    error_out = abs(values[last] - final)
-    error_in = abs(values[last + 1] - final)
-    share = (error_out - band) / (error_out - error_in) if error_out != error_in else 0.0
-    settled = times[last] + share * (times[last + 1] - times[last])
-    return (settled - start) / math.log(step / band)
+    return settle_time(times, values, final, band, start) / math.log(step / band)
 
 
 def read_params(text, source):

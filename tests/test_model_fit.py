@@ -260,7 +260,7 @@ def test_settling_tau_needs_a_step():
     with pytest.raises(MeasureError, match="under 2 bands"):
         model.settling_tau(times, values, 1e-6, 0.0, 1 / 510)
     times, values = exponential(1e-6)
-    with pytest.raises(MeasureError, match="has not settled"):
+    with pytest.raises(MeasureError, match="outside"):
         model.settling_tau(times, values, 1e-6, 0.0, 1 / 510)
     with pytest.raises(MeasureError, match="ends before"):
         model.settling_tau(times, values, 5e-6, 0.0, 1 / 510)
