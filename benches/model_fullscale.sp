@@ -1,4 +1,4 @@
-Model bench, full scale at code 255 at 27 C
+Model bench, full scale at code 255 at -40, 27 and 125 C
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -23,6 +23,17 @@ set wr_vecnames
 option temp=27
 tran 5n 18.5u 0 50n
 wrdata model_fullscale.dat v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released) v(code0)
+
+* power up again at each end of the range, and hold code 255 to the end
+* The fit never sees these two runs, so they test the model's temperature terms.
+reset
+option temp=-40
+tran 5n 17u 0 50n
+wrdata model_fullscale_cold.dat v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released) v(code0)
+reset
+option temp=125
+tran 5n 17u 0 50n
+wrdata model_fullscale_hot.dat v(vdda) v(pd) v(vref) v(vout) v(xdut.xbg.xstart_released) v(code0)
 .endc
 
 .end

@@ -22,6 +22,11 @@ GAIN_HIGH = 1.5
 
 PROBE_NAMES = ("vref_27", "vout_255")
 
+# The model is compared with transistor runs at these temperatures, of which
+# the fit saw only 27 C. A sweep point counts as one of them within this margin.
+COMPARED_TEMPS = (T_COLD, T_ROOM, T_HOT)
+TEMP_MATCH_C = 0.01
+
 # A settling run must leave its band at least this far from the step's start
 MIN_STEP_BANDS = 2.0
 TAU_NAMES = ("vref_tau_ns", "vout_tau_ns")
@@ -186,3 +191,54 @@ def probe_readings(output):
         if name not in found:
             raise MeasureError(f"model probe printed no {name}")
     return found["vref_27"], found["vout_255"]
+
+
+def parse_sweep(text):
+    """(codes, temperatures) from a sweep log: VOUT and VREF at each of the 256 codes and each temperature."""
+    codes, temps = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] not in ("code", "temp"):
+            continue
+        try:
+            key, vout, vref = float(fields[1]), float(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise MeasureError(f"sweep line {number}: not a number: {line}") from None
+        if len(fields) != 4 or not all(math.isfinite(value) for value in (key, vout, vref)):
+            raise MeasureError(f"sweep line {number}: garbled: {line}")
+        (codes if fields[0] == "code" else temps)[key] = (vout, vref)
+    missing = [code for code in range(256) if float(code) not in codes]
+    if missing:
+        raise MeasureError(f"sweep: {len(missing)} codes missing, first {missing[0]}")
+    if not temps:
+        raise MeasureError("sweep: no temperature point")
+    return [codes[float(code)] for code in range(256)], sorted(temps.items())
+
+
+def sweep_fullscale(temps, temperature):
+    """VOUT at code 255 of the sweep's point at `temperature`."""
+    found = [vout for point, (vout, _) in temps if abs(point - temperature) <= TEMP_MATCH_C]
+    if len(found) != 1:
+        raise MeasureError(f"sweep: {len(found)} points at {temperature:g} C, one expected")
+    return found[0]
+
+
+def temperature_tag(temperature):
+    """A figure name's part for a temperature: m40, 27, 125."""
+    if temperature != round(temperature):
+        raise MeasureError(f"{temperature} C is no whole degree")
+    return f"m{-round(temperature)}" if temperature < 0 else f"{round(temperature)}"
+
+
+def compare_fullscale(model_volts, transistor_volts, temps=COMPARED_TEMPS):
+    """Model minus transistors at each temperature, and the temperature where it is largest in size."""
+    differences = {}
+    for temperature in temps:
+        for source, volts in (("model", model_volts), ("transistor", transistor_volts)):
+            if temperature not in volts:
+                raise MeasureError(f"no {source} full scale at {temperature:g} C")
+            if not math.isfinite(volts[temperature]):
+                raise MeasureError(f"{source} full scale at {temperature:g} C is {volts[temperature]}")
+        differences[temperature] = model_volts[temperature] - transistor_volts[temperature]
+    worst = max(temps, key=lambda temperature: abs(differences[temperature]))
+    return differences, worst

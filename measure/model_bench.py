@@ -13,7 +13,10 @@ from .tc import join_sweeps
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ("model_bandgap", "model_fullscale")
 BASE_PARAMS = "model/params/tt.txt"
-MODEL_SOURCES = ("tb/patina_ref_probe_tb.sv", "model/patina_ref.sv", "rtl/sequencer.sv")
+MODEL_SOURCES = ("model/patina_ref.sv", "rtl/sequencer.sv")
+PROBE_BENCH = ("patina_ref_probe_tb", "tb/patina_ref_probe_tb.sv")
+SWEEP_BENCH = ("patina_ref_sweep_tb", "tb/patina_ref_sweep_tb.sv")
+END_RUNS = ((model.T_COLD, "model_fullscale_cold.dat"), (model.T_HOT, "model_fullscale_hot.dat"))
 RELEASED = "v(xdut.xbg.xstart_released)"
 FULLSCALE_COLUMNS = ["v(vdda)", "v(pd)", "v(vref)", "v(vout)", RELEASED, "v(code0)"]
 VREF_BAND = 0.01
@@ -68,21 +71,45 @@ def cpu_seconds():
     return times.children_user + times.children_system
 
 
-def run_model(folder, params):
-    """Build the model probe in Icarus and run it on a parameter file."""
-    built = folder / "model_probe.vvp"
-    print(f"model: building the model probe in {built}", flush=True)
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(built), "-s", "patina_ref_probe_tb",
-                             *(str(ROOT / source) for source in MODEL_SOURCES)],
+def run_icarus(folder, params, bench):
+    """Build one model bench in Icarus and run it on a parameter file; its output is returned."""
+    top, source = bench
+    built = folder / f"{top}.vvp"
+    print(f"model: building {top} in {built}", flush=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(built), "-s", top,
+                             *(str(ROOT / path) for path in (source,) + MODEL_SOURCES)],
                             capture_output=True, text=True, timeout=300)
     if result.returncode != 0:
         raise MeasureError(f"iverilog stopped: {(result.stdout + result.stderr).strip()}")
     result = subprocess.run(["vvp", "-n", str(built), f"+params={params}"], cwd=folder,
                             capture_output=True, text=True, timeout=300)
-    (folder / "model_probe.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"the model stopped on {params.name}, see model_probe.log")
-    return model.probe_readings(result.stdout)
+    log = folder / f"{top}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
+        raise MeasureError(f"{top} stopped on {params.name}, see {log.name}")
+    return result.stdout
+
+
+def before_step(table):
+    """The rows of a full-scale run before its code leaves 255, or all of them where it stays."""
+    times = table["scale"]
+    step = crossing(times, table["v(code0)"], 0.5 * max(table["v(code0)"]), rising=False)
+    if step is None:
+        return table, None
+    return {name: [value for time, value in zip(times, column) if time < step]
+            for name, column in table.items()}, step
+
+
+def end_fullscale(folder):
+    """VOUT and VREF at code 255 of the runs at -40 and 125 C, judged as the 27 C run is."""
+    readings = {}
+    for temperature, name in END_RUNS:
+        table, step = before_step(read_table(folder / name, FULLSCALE_COLUMNS))
+        if step is not None:
+            raise MeasureError(f"{name}: the code leaves 255 at {1e6 * step:.3f} us")
+        _, vout, vref, _ = model.fullscale_gain(table, RELEASED)
+        readings[temperature] = (vout, vref)
+    return readings
 
 
 def main():
@@ -92,7 +119,7 @@ def main():
     values = {"SIGNOFF_HEADER": environment("SIGNOFF_HEADER"), "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
               "PDK_ROOT": environment("PDK_ROOT"), "ROOT": str(ROOT)}
 
-    # simulate the bandgap sweep and the analog top
+    # simulate the bandgap sweep and the analog top at -40, 27 and 125 C
     for name in DECKS:
         ngspice(write_deck(name, folder, values), folder)
 
@@ -105,15 +132,14 @@ def main():
     coefficients, residual = model.fit_cubic(temps, volts)
     print(f"model: VREF cubic over {len(temps)} points, {1e6 * residual:.1f} uV largest residual", flush=True)
 
-    # take the gain from the analog top before its code step
+    # take the gain from the analog top at 27 C before its code step
     table = read_table(folder / "model_fullscale.dat", FULLSCALE_COLUMNS)
     times = table["scale"]
-    step = crossing(times, table["v(code0)"], 0.5 * max(table["v(code0)"]), rising=False)
+    before, step = before_step(table)
     if step is None:
         raise MeasureError("model_fullscale.dat: the code never steps to 0")
-    before = {name: [value for time, value in zip(times, column) if time < step] for name, column in table.items()}
     release, vout, vref, gain = model.fullscale_gain(before, RELEASED)
-    print(f"model: PD released at {1e6 * release:.3f} us, start-up released once, "
+    print(f"model: 27 C, PD released at {1e6 * release:.3f} us, start-up released once, "
           f"VOUT {vout:.6f} V and VREF {vref:.6f} V before the code step", flush=True)
 
     # fit the settling time constants of the same run
@@ -122,6 +148,13 @@ def main():
     vout_tau = model.settling_tau(times, table["v(vout)"], step, final, LSB_BANDS * vout / CODES)
     print(f"model: VREF time constant {1e9 * vref_tau:.1f} ns after the release, "
           f"VOUT {1e9 * vout_tau:.2f} ns after the step to code 0", flush=True)
+
+    # read the full scale of the two runs that the fit never sees
+    transistor_volts = {model.T_ROOM: vout}
+    for temperature, (end_vout, end_vref) in end_fullscale(folder).items():
+        transistor_volts[temperature] = end_vout
+        print(f"model: {temperature:g} C, start-up released once, VOUT {end_vout:.6f} V "
+              f"and VREF {end_vref:.6f} V", flush=True)
 
     # write the corner's parameters
     base = ROOT / BASE_PARAMS
@@ -132,17 +165,31 @@ def main():
                                         coefficients, residual, gain, vout, vref, vdd, (vref_tau, vout_tau)))
     print(f"model: parameters written to {params}", flush=True)
 
-    # run the model and compare
-    model_vref, model_vout = run_model(folder, params)
+    # run the model at 27 C and over temperature
+    model_vref, model_vout = model.probe_readings(run_icarus(folder, params, PROBE_BENCH))
+    _, sweep_temps = model.parse_sweep(run_icarus(folder, params, SWEEP_BENCH))
+    model_volts = {model.T_ROOM: model_vout}
+    for temperature, _ in END_RUNS:
+        model_volts[temperature] = model.sweep_fullscale(sweep_temps, temperature)
     print(f"model: {cpu_seconds():.0f} CPU seconds in the simulators", flush=True)
+
+    # compare at each temperature
+    differences, worst = model.compare_fullscale(model_volts, transistor_volts)
+    print(f"model: largest difference at {worst:g} C", flush=True)
     figure("vref_v", vref)
     figure("gain", gain)
     figure("fit_residual_uv", 1e6 * residual)
     figure("fs_v", vout)
     figure("fs_model_v", model_vout)
     figure("vref_model_v", model_vref)
-    figure("fs_model_minus_transistors_mv", 1e3 * (model_vout - vout))
-    figure("fs_delta_mv", 1e3 * abs(model_vout - vout))
+    for temperature in model.COMPARED_TEMPS:
+        tag = model.temperature_tag(temperature)
+        if temperature != model.T_ROOM:
+            figure(f"fs_{tag}_v", transistor_volts[temperature])
+            figure(f"fs_model_{tag}_v", model_volts[temperature])
+        figure(f"fs_delta_{tag}_mv", 1e3 * abs(differences[temperature]))
+    figure("fs_model_minus_transistors_mv", 1e3 * differences[worst])
+    figure("fs_delta_mv", 1e3 * abs(differences[worst]))
     figure("vref_tau_ns", 1e9 * vref_tau)
     figure("vout_tau_ns", 1e9 * vout_tau)
 

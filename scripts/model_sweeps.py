@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model sweeps over codes, temperature and mismatch draws"""
 
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -10,32 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure.data import MeasureError  # noqa: E402
 from measure.linearity import endpoint_errors  # noqa: E402
+from measure.model import parse_sweep  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 DRAWS = 200
 SOURCES = ["tb/patina_ref_sweep_tb.sv", "model/patina_ref.sv", "rtl/sequencer.sv"]
-
-
-def parse_sweep(text):
-    """(codes, temperatures) from a sweep log: VOUT and VREF at each of the 256 codes and each temperature."""
-    codes, temps = {}, {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0] not in ("code", "temp"):
-            continue
-        try:
-            key, vout, vref = float(fields[1]), float(fields[2]), float(fields[3])
-        except (IndexError, ValueError):
-            raise MeasureError(f"sweep line {number}: not a number: {line}") from None
-        if len(fields) != 4 or not all(math.isfinite(value) for value in (key, vout, vref)):
-            raise MeasureError(f"sweep line {number}: garbled: {line}")
-        (codes if fields[0] == "code" else temps)[key] = (vout, vref)
-    missing = [code for code in range(256) if float(code) not in codes]
-    if missing:
-        raise MeasureError(f"sweep: {len(missing)} codes missing, first {missing[0]}")
-    if not temps:
-        raise MeasureError("sweep: no temperature point")
-    return [codes[float(code)] for code in range(256)], sorted(temps.items())
 
 
 def with_seed(params, seed):

@@ -6,8 +6,8 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, write_table
-from measure import model
+from conftest import CASES, ROOT, write_table
+from measure import model, model_bench
 from measure.data import MeasureError, read_table
 from measure.tc import join_sweeps
 
@@ -278,3 +278,136 @@ def test_params_text_writes_fitted_time_constants():
     assert float(values["vout_tau_ns"]) == pytest.approx(12.0)
     assert values["unit_sigma"] == "0.0036"
     assert text.count("vref_tau_ns") == 1
+
+
+def bench_record(path, full_scale=GAIN * VREF, vref=VREF, end=17e-6, code_step=None, step=20e-9):
+    """A record of the model bench's top run at code 255, with a step to code 0 where asked."""
+    rows = []
+    for index in range(int(round(end / step)) + 1):
+        t = index * step
+        vdda = 3.3 * min(1.0, t / 2e-6)
+        pd = 1.2 * min(1.0, t / 2e-6) if t < 7e-6 else 0.0
+        vref_now = 0.0 if t < 7.5e-6 else vref * (1 - math.exp(-(t - 7.5e-6) / 0.4e-6))
+        vout_now = 0.0 if t < 9e-6 else full_scale * (1 - math.exp(-(t - 9e-6) / 0.3e-6))
+        released = vdda if t >= 8e-6 else 0.0
+        code = 0.0 if code_step is not None and t >= code_step else 1.2 * min(1.0, t / 2e-6)
+        rows.append([t, vdda, pd, vref_now, vout_now, released, code])
+    write_table(path, ["time"] + model_bench.FULLSCALE_COLUMNS, rows)
+
+
+def test_end_runs_are_read_at_their_own_temperature(tmp_path):
+    print("model bench: the cold and hot records keep their temperatures")
+    bench_record(tmp_path / "model_fullscale_cold.dat", full_scale=0.990, vref=1.040)
+    bench_record(tmp_path / "model_fullscale_hot.dat", full_scale=1.010, vref=1.050)
+    readings = model_bench.end_fullscale(tmp_path)
+    assert sorted(readings) == [-40.0, 125.0]
+    assert readings[-40.0] == pytest.approx((0.990, 1.040), rel=1e-6)
+    assert readings[125.0] == pytest.approx((1.010, 1.050), rel=1e-6)
+
+
+@pytest.mark.parametrize("absent", ["model_fullscale_cold.dat", "model_fullscale_hot.dat"])
+def test_missing_end_run_fails(tmp_path, absent):
+    print(f"model bench: no {absent}")
+    for name in ("model_fullscale_cold.dat", "model_fullscale_hot.dat"):
+        if name != absent:
+            bench_record(tmp_path / name)
+    with pytest.raises(MeasureError, match=f"{absent}: missing"):
+        model_bench.end_fullscale(tmp_path)
+
+
+def test_garbled_end_run_fails(tmp_path):
+    print("model bench: a garbled hot record")
+    bench_record(tmp_path / "model_fullscale_cold.dat")
+    shutil.copy(CASES / "garbled.dat", tmp_path / "model_fullscale_hot.dat")
+    with pytest.raises(MeasureError, match="model_fullscale_hot.dat:3: not a number"):
+        model_bench.end_fullscale(tmp_path)
+
+
+def test_end_run_that_leaves_code_255_fails(tmp_path):
+    print("model bench: an end run must hold code 255 to its end")
+    bench_record(tmp_path / "model_fullscale_cold.dat", code_step=16e-6)
+    bench_record(tmp_path / "model_fullscale_hot.dat")
+    with pytest.raises(MeasureError, match="leaves 255 at 15.990 us"):
+        model_bench.end_fullscale(tmp_path)
+
+
+def test_end_run_cut_short_fails(tmp_path):
+    print("model bench: an end run that stops 2 us after the release")
+    shutil.copy(CASES / "model_fullscale_cut.dat", tmp_path / "model_fullscale_cold.dat")
+    bench_record(tmp_path / "model_fullscale_hot.dat")
+    with pytest.raises(MeasureError, match="after the PD release"):
+        model_bench.end_fullscale(tmp_path)
+
+
+def test_room_run_is_cut_at_its_code_step(tmp_path):
+    print("model bench: the 27 C window ends where the code steps to 0")
+    bench_record(tmp_path / "run.dat", end=18.5e-6, code_step=17e-6)
+    before, step = model_bench.before_step(read_table(tmp_path / "run.dat"))
+    assert step == pytest.approx(17e-6, abs=2e-8)
+    assert max(before["scale"]) < step
+    assert model.fullscale_gain(before, model_bench.RELEASED)[1] == pytest.approx(GAIN * VREF, rel=1e-6)
+
+
+TEMPS = (-40.0, 27.0, 125.0)
+
+
+@pytest.mark.parametrize("order", [TEMPS, tuple(reversed(TEMPS))])
+def test_worst_temperature_is_picked_in_either_order(order):
+    print(f"model bench: worst of three temperatures, listed as {order}")
+    transistors = {temperature: 1.0 for temperature in order}
+    cold = {-40.0: 1.002, 27.0: 1.0005, 125.0: 1.001}
+    hot = {-40.0: 1.001, 27.0: 1.0005, 125.0: 0.997}
+    differences, worst = model.compare_fullscale({t: cold[t] for t in order}, transistors, order)
+    assert worst == -40.0
+    assert differences[-40.0] == pytest.approx(2e-3, abs=1e-12)
+    assert differences[27.0] == pytest.approx(0.5e-3, abs=1e-12)
+    differences, worst = model.compare_fullscale({t: hot[t] for t in order}, transistors, order)
+    assert worst == 125.0
+    assert differences[125.0] == pytest.approx(-3e-3, abs=1e-12)
+
+
+def test_difference_is_model_minus_transistors():
+    print("model bench: the sign of the difference")
+    differences, worst = model.compare_fullscale({-40.0: 1.0, 27.0: 1.0, 125.0: 1.0},
+                                                 {-40.0: 1.0, 27.0: 0.996, 125.0: 1.0})
+    assert worst == 27.0
+    assert differences[27.0] == pytest.approx(4e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("model_volts, transistor_volts, message", [
+    ({-40.0: 1.0, 27.0: 1.0}, {-40.0: 1.0, 27.0: 1.0, 125.0: 1.0}, "no model full scale at 125 C"),
+    ({-40.0: 1.0, 27.0: 1.0, 125.0: 1.0}, {27.0: 1.0, 125.0: 1.0}, "no transistor full scale at -40 C"),
+    ({-40.0: 1.0, 27.0: math.nan, 125.0: 1.0}, {-40.0: 1.0, 27.0: 1.0, 125.0: 1.0}, "model full scale at 27 C is nan"),
+])
+def test_missing_or_bad_temperature_fails(model_volts, transistor_volts, message):
+    print(f"model bench: {message}")
+    with pytest.raises(MeasureError, match=message):
+        model.compare_fullscale(model_volts, transistor_volts)
+
+
+def sweep_text(temps=(-40.0, 125.0)):
+    lines = [f"code {code} {0.0039 * code:.9f} 1.045000000" for code in range(256)]
+    lines += [f"temp {temperature:.1f} {1.0 + temperature * 1e-5:.9f} {1.04 + temperature * 1e-5:.9f}"
+              for temperature in temps]
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_gives_vout_at_each_end():
+    print("model bench: the model's full scale at -40 and 125 C from the sweep")
+    _, temps = model.parse_sweep(sweep_text((-40.0, -35.0, 120.0, 125.0)))
+    assert model.sweep_fullscale(temps, -40.0) == pytest.approx(1.0 - 40e-5, abs=1e-12)
+    assert model.sweep_fullscale(temps, 125.0) == pytest.approx(1.0 + 125e-5, abs=1e-12)
+
+
+def test_sweep_without_an_end_fails():
+    print("model bench: a sweep that stops short of 125 C")
+    _, temps = model.parse_sweep(sweep_text((-40.0, 120.0)))
+    with pytest.raises(MeasureError, match="0 points at 125 C"):
+        model.sweep_fullscale(temps, 125.0)
+
+
+def test_temperature_tags():
+    print("model bench: figure names of the temperatures")
+    assert [model.temperature_tag(temperature) for temperature in TEMPS] == ["m40", "27", "125"]
+    with pytest.raises(MeasureError, match="no whole degree"):
+        model.temperature_tag(12.5)
