@@ -30,7 +30,7 @@ cwire_pd pd_hv 0 50f
 xfan_pdb vdda pdb_hv vdda vdda sg13_hv_pmos w=5u l=0.4u ng=5
 cwire_pdb pdb_hv 0 20f
 
-.tran 50p 6u
+.tran 50p 6u 0 1n
 
 .meas tran out_rise_s trig v(code) val={vddd/2} rise=1 targ v(bit) val={vdd/2} rise=1
 .meas tran out_fall_s trig v(code) val={vddd/2} fall=1 targ v(bit) val={vdd/2} fall=1

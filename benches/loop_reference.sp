@@ -18,13 +18,13 @@ xbg_amp vdda 0 bg_vb bg_va bg_vbp bg_ib_amp pd_hv bandgap_amp
 xstart vdda 0 bg_vbp vref pd_hv bandgap_startup
 cref vref 0 1p
 
-* VREF step
-* A 0.13 uA step into VREF moves it by about 10 mV through the output
-* resistance of the bandgap's R2 leg.
-istep 0 vref dc 0 pulse(0 0.13u 1u 1n 1n 1 1)
+* 10 mV step at the amplifier input
+* The step enters between VREF and the input, so VREF's 77 kOhm source
+* does not slow its edge.
+vstep amp_inp vref dc 0 pulse(0 10m 1u 1n 1n 1 2)
 
 * reference amplifier and double injection at its output
-xamp vdda 0 vref vset amp_out ib_ref pd_hv ref_amp
+xamp vdda 0 amp_inp vset amp_out ib_ref pd_hv ref_amp
 vinj vg amp_out dc 0 ac 1
 iinj 0 vg dc 0 ac 0
 
@@ -51,28 +51,36 @@ if vref_op < 1.0 or vref_op > 1.15
 end
 echo "vset_offset_mv = $&offset_mv"
 
-* inject voltage, then current
-ac dec 40 100 1g
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 100 1g
-
-* combine the two runs
-let tv = -ac1.v(amp_out)/ac1.v(vg)
-let ti = i(vinj)/(1 - i(vinj))
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let margin = 180 + 180/pi*cph(loop)
-meas ac pm_deg find margin when loop_db=0
-
-* step VREF by about 10 mV
+* step the amplifier input by 10 mV
 * Hold the step to 2 ns because gear damps a ringing loop at coarser steps.
 tran 1n 4u 0 2n
 linearize v(vset)
 let vset = v(vset)
 let start = vset[0]
 let final = vset[length(vset) - 1]
+let gain = (final - start)/10m
+if gain < 0.9 or gain > 1.1
+  echo "loop_reference: VSET moved by $&gain times the 10 mV step, not once"
+  quit
+end
 let overshoot_pct = 100*(vecmax(vset) - final)/(final - start)
 echo "overshoot_pct = $&overshoot_pct"
+
+* inject voltage, then current
+* The transient and linearize take plot numbers, so the first AC plot is
+* named from curplot.
+ac dec 40 100 1g
+set voltage_run = $curplot
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 100 1g
+
+* combine the two runs
+let tv = -{$voltage_run}.v(amp_out)/{$voltage_run}.v(vg)
+let ti = i(vinj)/(1 - i(vinj))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let margin = 180 + 180/pi*cph(loop)
+meas ac pm_deg find margin when loop_db=0
 .endc
 .end

@@ -96,6 +96,7 @@ def main():
         tables[run] = table
         times[run] = start_time(table["scale"], table["v(vref)"], table[trigger], vref_dc)
         print(f"startup: {run} {1e6 * times[run]:.3f} us", flush=True)
+        figure(f"{run}_us", 1e6 * times[run])
     figure("start_us", 1e6 * max(times.values()))
 
     overshoots, counts = {}, {}

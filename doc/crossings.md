@@ -54,12 +54,46 @@ Every row holds at every crossing. The slowest start-up, 5.7 us, comes at
 ss, -40 C and 3.6 V, against 3.2 us at the ss_cold corner. The tightest loop
 margin, 59.2 degrees, comes at ff, 125 C and 3.0 V.
 
+## Whole circuit at the two main crossings
+
+The whole-circuit benches wakeup, function and supply ran once each at
+ss_cold_3v6 and ff_hot_3v0, the two crossings that pair the digital supply's
+end with the other end of the analog one. They did not run at ss_hot,
+ff_cold, ss_mos_bcs or ff_mos_wcs. `make crossings-whole` runs them with
+
+    signoff sim crossings/crossings.toml wakeup function supply --corner ss_cold_3v6,ff_hot_3v0 --samples 0 -j 2 --out build/crossings_whole
+
+The six runs took 17.6 CPU-minutes and 8.9 minutes on two cores, on commit
+f81c6fb with the reference-loop bench's new step (build/crossings_whole/spec/table.md). As in CI, the bandgap is its
+extracted core and every other block its schematic. The function and
+wake-up benches co-simulate the sequencer's RTL, and the supply bench holds
+the sequencer's kit cells from build/sequencer_cells.spice. That netlist
+was written before scripts/synth_sequencer.py read yosys's JSON netlist, and
+the present one holds the same 40 cells on the same nets. Each run passed
+the start checks of the whole-circuit harness before its release.
+
+| Figure | Row and limit | ss_cold_3v6 | ff_hot_3v0 |
+|---|---|---|---|
+| err_lsb | function_typical and function_corners, at most 1 LSB | 0.0125 | 0.0129 |
+| VOUT at code 255 in the function bench (V) | the harness's 0.96 to 1.04 V | 1.0018 | 0.9943 |
+| ready_us | | 16.602 | 16.602 |
+| wake_us | wakeup, at most 25 us | 16.415 | 16.406 |
+| pd_ua, the worst of three entries | pd_current, at most 0.5 uA | 0.0113 | 0.0830 |
+| active_ma at code 128 | active_current, at most 0.65 mA | 0.312 | 0.420 |
+| digital_pd_ua | digital_leakage, reported | 0.0007 | 1.436 |
+
+Every row holds at both crossings. Wake-up and READY are those of the main
+corners within 0.01 us, and the digital current is the same, since VDDD and
+the temperature are. The power-down current at ff_hot_3v0 is 0.083 uA
+against 0.103 uA at ff_hot (3.6 V), so the high analog supply stays the
+worst case for pd_current. The function error stays near 0.013 LSB. READY
+rises 0.19 us after VOUT has settled at both crossings.
+
 ## Not run at the crossings
 
-The whole-circuit benches (wakeup, function, supply) and the linearity walk
-were not run at the crossings, because each costs several CPU-minutes a run
-and the linearity walk does not yet finish in every mismatch sample. The VDDA
-dip bench below ran at the three main corners only.
+The linearity walk was not run at the crossings, because it costs several
+CPU-minutes a sample and does not yet finish in every mismatch sample. The
+VDDA dip bench below ran at the three main corners only.
 
 ## VDDA dip while active
 
