@@ -18,7 +18,12 @@ behavioural sources, readings at every time point, INL against VREF, and
 restarts of a stopped walk) gave X1 to X7. The array's change to one cascode
 and one switch pair a binary group, with the full-scale bench moved into the
 whole-circuit harness, was read against the specification and the plan
-and gave Y1 to Y9. Where the covering test is later work, the item stands in
+and gave Y1 to Y9. The landed macro was then read again as netlists and
+waveforms, its CI run repeated with an empty HOME, its benches rerun with
+other seeds and at the crossings, and VREF's supply rejection measured on the
+extracted core, which gave Z1 to Z9. A reading of the plan as changed by them
+(the VDDA-referenced bandgap amplifier, the modes and the later drawn blocks)
+gave Z10 to Z14. Where the covering test is later work, the item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -202,7 +207,7 @@ and gave Y1 to Y9. Where the covering test is later work, the item stands in
      - high
      - Not fixed in this step. The wall time of the whole CI run is recorded
        in the README, and the budget is to be redone from it.
-     - README, CI wall time; ``signoff/pending`` row ``ci_time``.
+     - README, CI wall time and CPU table from each clean-clone CI run.
    * - C3
      - The model bench, when it is built, must not take its transistor full
        scale from the stalling operating point.
@@ -301,8 +306,8 @@ and gave Y1 to Y9. Where the covering test is later work, the item stands in
        analog top. The whole-circuit benches fell from about 117 to 65
        CPU-minutes for three corners, but linearity (about 4.7 a sample) and
        the full-scale mismatch row keep the total near 270.
-     - ``doc/notes/ci-time-budget.md``; row ``ci_time`` in
-       ``signoff/pending``.
+     - ``doc/notes/ci-time-budget.md``; README, CPU table from each
+       clean-clone CI run.
    * - V6, V14
      - The master cascode left saturation when hot (-238 mV at ff_hot),
        because VBC came from a PTAT current.
@@ -336,7 +341,8 @@ and gave Y1 to Y9. Where the covering test is later work, the item stands in
        cascode would lose their 0.6 and 0.3 V at VDDA 3.0 V. With both
        switches off the bench's 128 uA would drive the node far above it.
        It reads 1.52 to 1.55 V, with the gates crossing near 1 mV.
-     - Project row switch_source at every corner, beside switch_crossing.
+     - Project row switch_source at every corner (switch_crossing was
+       removed later, Z6).
    * - V10
      - The reference loop bench biased ref_amp ideally.
      - low
@@ -463,9 +469,10 @@ and gave Y1 to Y9. Where the covering test is later work, the item stands in
        for 30 samples against the plan's 90, and each restart adds about
        1.2 minutes for its power-up.
      - medium
-     - Not fixed. CI runs one attempt, since signoff gives no value for a
-       run that stopped even once. The cost stays in ``signoff/pending``
-       (row ci_time).
+     - Not fixed in that change. CI runs one attempt, since signoff gives no
+       value for a run that stopped even once. The walk's cost is recorded
+       in the README's CPU table from each clean-clone CI run, and Z3 and
+       Z13 set its budget.
      - README, CPU table from the CI run.
    * - X6
      - Nothing checked VREF itself, while the ratio divides by it, so a
@@ -553,3 +560,141 @@ and gave Y1 to Y9. Where the covering test is later work, the item stands in
      - The README and the notes describe the group steer, and the records
        and pending rows are refreshed from the CI run.
      - README results and ``signoff/pending`` from the CI run.
+   * - Z2
+     - The model bench took its gain as VOUT/VREF of its own 27 C transistor
+       run and compared the model with that same VOUT, so fs_delta_mv was
+       only the VREF difference between two runs and could not fail.
+     - high
+     - The fit is unchanged, and the model bench also powers the analog top
+       up at -40 and 125 C, runs the fit never sees. fs_delta_mv is the
+       worst of the three temperatures at each corner. The cascode bias fed
+       from the bandgap's PTAT tap (V14) was tried as the planted slip and
+       moved the figure by at most 0.83 mV, because the master is a copy of
+       an array group on the same VBC, so it is not the fault.
+     - Row model_fullscale at every corner. Fault ``load_narrow_segments``
+       (RL drawn in narrow rppd segments whose end resistance drifts
+       against RSET's) fails it at every corner, at 125 C.
+   * - Z4
+     - The datasheet gave the start-up from the supply ramp only, left out
+       the PD-release time and the slowest crossing, claimed that every row
+       holds at the crossings where only the block benches ran there, and
+       cited another CI run than the README.
+     - medium
+     - The start-up row gives both times and the 5.70 us crossing figure,
+       the crossing sentence names the benches that ran at each crossing,
+       and every CI figure cites the README's run.
+     - README and ``doc/datasheet.md`` from the clean-clone CI run;
+       ``doc/crossings.md``.
+   * - Z5
+     - The reference loop's step entered through VREF's 77 kOhm source, and
+       its 200 ns rise hid the loop's response, so the overshoot could not
+       cross-check the margin.
+     - medium
+     - The step is a 10 mV source in series with ref_amp's input, with a
+       1 ns edge. The bench prints no figure unless VSET follows the step
+       with a gain of 0.9 to 1.1. Scratch runs with smaller Miller
+       capacitors put the overshoot at 39, 17 and 9% for 35, 52 and 63
+       degrees (``doc/notes/loop-reference-step-source.md``).
+     - Rows reference_loop_pm and reference_loop_step (overshoot at most
+       25%) at every corner.
+   * - Z6
+     - switch_crossing read 0.6 to 1.8 mV against 1.05 V and could not
+       fail, because the driver's NOR gates cross near VSSA by
+       construction. X5 cited a ci_time row that no longer exists.
+     - medium
+     - The row is removed (``doc/notes/switch-crossing-row.md``), and X5,
+       C2 and V5 cite the README's CPU table.
+     - Row switch_source at every corner, which both switches off together
+       would take far above 2.1 V.
+   * - Z8
+     - scripts/synth_sequencer.py read yosys's Verilog with a 430-line
+       tokenizer of its own.
+     - low
+     - yosys writes a JSON netlist, read with the json module, and the
+       script keeps only the mapping to the kit's cells. The netlist holds
+       the same 40 cells on the same nets, and the supply bench gives the
+       same figures at tt on both.
+     - ``tests/test_synth_sequencer.py`` (a known netlist, and cut, missing
+       and garbled inputs that fail); supply in CI.
+   * - Z9
+     - wakeup, function and supply ran at the three main corners only.
+     - medium
+     - They ran once at ss_cold_3v6 and ff_hot_3v0, outside CI, and every
+       row holds there (wake-up 16.42 and 16.41 us, function 0.0125 and
+       0.0129 LSB, power-down 0.011 and 0.083 uA).
+     - ``make crossings-whole``, ``doc/crossings.md``.
+   * - Z1
+     - VREF's transfer from VDDA at 1 MHz is -5.7 / -4.2 / -7.1 dB (tt /
+       ss_cold / ff_hot) with a peak of -2.2 dB near 2 MHz, and a 0.3 V
+       VDDA step at 1 V/us while active moves VOUT at code 255 by 13.5 /
+       17 / 10 LSB, because the bandgap amplifier's Miller capacitor ties
+       VBP to its ground-referenced first stage.
+     - high
+     - Not fixed yet. The bandgap amplifier is to be referenced to VDDA
+       (architecture, bandgap_amp row), with no cancellation network. Until
+       then the pin table limits VDDA's slope while READY is high.
+     - Row ``vdda_slope_droop`` in ``signoff/pending``; the psrr and
+       supply-step benches come with the new amplifier.
+   * - Z7
+     - The one-sided cancellation network keeps a memory of the power-up:
+       its node drifts for tens of microseconds and moves VREF by 0.3 to
+       0.4 mV.
+     - low
+     - Not fixed yet. The network goes with Z1's amplifier.
+     - The psrr bench's check that the operating point's VREF agrees with
+       the ramp's within 1 mV, when the new amplifier lands.
+   * - Z10
+     - In a PMOS common-source output stage a sink mirrored straight from
+       a core tap pulls harder as VBP falls, an inner positive feedback of
+       0.3 to 0.6 that would take the ff_hot margin well under 45 degrees,
+       and at a PD release the Miller capacitor would drag the first stage
+       down against the injector.
+     - high
+     - Plan fixed: the sink is fed through an rppd and cmim low-pass a
+       decade below the crossover, or kept a small fraction of a core leg,
+       and the start-up latch and PD hold the first-stage output at VDDA.
+       Not built yet.
+     - loop_bandgap with Tian's injection and the step overshoot at ff_hot
+       and ss_cold, and startup at ff_hot and 3.6 V, when the new amplifier
+       lands.
+   * - Z11
+     - A skew of 0.3 ns between code bits raises the wrong thermometer lines
+       for 1 to 2.5 ns through the latch shifters, 10 to 20 LSB at the
+       carry 127 to 128, and the linearity walk's staggered bits would
+       measure the bench.
+     - medium
+     - Plan fixed: the pin table states 0.1 ns of allowed CODE skew, the
+       binary bits get a delay that matches the decoder's, and the glitch
+       is taken with the bits driven together and again with CODE7 0.3 ns
+       early and late. Not built yet.
+     - The glitch bench at ff_hot and ss_cold, with the thermometer MSBs.
+   * - Z12
+     - A trim tap on the R2 string cannot cover the corners and three sigma
+       in 4 bits, and moves only VREF's PTAT share, so a die trimmed by
+       1.2% can read about 65 ppm/C.
+     - medium
+     - Plan fixed: ref_amp senses a Kelvin tap of the RSET string chosen by
+       TRIM[4:0], 32 steps of at most 0.3% from -4.8% to +4.5%, code 16
+       untrimmed, with no current in the sense line. Not built yet.
+     - The trim search over 30 draws at tt and the nominal die at ss_cold
+       and ff_hot, with the VREF trim.
+   * - Z13
+     - The modes grow the top to about 1,100 MOS, so each top-level time
+       point costs about 1.7 times as much, and a transient trim walk would
+       take CI to about 320 CPU-minutes against 180.
+     - high
+     - The trim search is a few operating points a draw with alterparam,
+       the model runs its own trim points, and the architecture carries a
+       CPU budget by bench group (150 in all). The linearity walk's budget
+       is met first, in this step (Z3).
+     - README, CPU table by bench from the clean-clone CI run.
+   * - Z14
+     - The folded first stage of the VDDA-referenced amplifier puts two
+       sinks and a load in the signal path, about 1.0 mV of offset against
+       0.6 mV, which takes VREF's sigma to 11.5 to 13.5 mV.
+     - medium
+     - Plan fixed: long, strongly inverted sinks, a small fold current and
+       a long load, with the fold's terms in the sigma table. Not built
+       yet.
+     - vref_sigma with three seeds besides CI's, and the amplifier's offset
+       sigma printed from the same run, when the new amplifier lands.
