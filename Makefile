@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sequencer-cells array layout layout-rules layout-plot datasheet-plots model-sweeps function crossings vdda-dip flow logic test signoff ci clean
+.PHONY: all rtl sequencer-cells array layout layout-rules layout-plot datasheet-plots model-sweeps function crossings crossings-whole vdda-dip flow logic test signoff linearity-check ci clean
 
 all: rtl sequencer-cells array layout
 
@@ -66,6 +66,11 @@ crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
+# Run the whole-circuit benches at the two main crossings, outside CI
+crossings-whole: rtl sequencer-cells layout
+	$(SIGNOFF) sim crossings/crossings.toml wakeup function supply --corner ss_cold_3v6,ff_hot_3v0 --samples 0 -j 2 --out build/crossings_whole
+	cat build/crossings_whole/spec/table.md
+
 # Run the VDDA dip bench, outside CI
 VDDA_DIP_CORNERS ?= tt
 vdda-dip: rtl layout
@@ -84,6 +89,12 @@ logic:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Measure the linearity draws that the last signoff run voided, from their
+# restarted walks or else a rerun with the deck's own step control, and fail
+# on a draw with no value or over 1.0 LSB
+linearity-check:
+	$(PYTHON) scripts/linearity_check.py build/signoff/patina build/linearity_check
+
 # Run every sign-off configuration, then print the open items
 signoff: rtl
 	@for config in $(CONFIGS); do \
@@ -93,7 +104,7 @@ signoff: rtl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: all test layout-rules signoff
+ci: all test layout-rules signoff linearity-check
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ ven en_in 0 pwl(0 0 4u 0 4.001u {vddd})
 * pulse sources only place the breakpoints of those ramps, at the start and
 * end of each ramp. A walk that stops is started again from the power-up with the
 * stopped code as its first code (see the control block).
-.param first=0 start=8u hold=250n edge=1n attempts=1
+.param first=0 start=8u hold=250n edge=1n attempts=8
 .csparam limit={attempts}
 .csparam holdtime={hold}
 .csparam walkstart={start}
@@ -83,6 +83,11 @@ cvref vref 0 1p
 
 .tran 50n {start+(256-first)*hold} 0 50n
 
+* loose=0 keeps the deck's own step control in the walk, for a rerun of a
+* draw that the restarts did not finish (scripts/linearity_check.py)
+.param loose=1
+.csparam walkloose={loose}
+
 .save v(vout) v(vref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
@@ -95,13 +100,13 @@ echo "attempt first start hold end stop" > walk.dat
 
 * Each attempt ramps the supplies, releases PD and walks from its first code.
 * A walk that stops with a time step too small at a code edge has left the
-* solution at a point from which no shorter step converges. With attempts
-* above 1 (signoff sim ... --at attempts=8), the next attempt starts again
-* from the power-up, with the code that stopped held from the start and its
-* walk 10 us later, since at a high code the output still drifts by 0.01 LSB
-* a microsecond 5 us after the release. The mismatch draw is the same after
-* reset, because the seed is set again when the deck is read. signoff counts
-* a run that stopped once as giving no value, so CI runs one attempt.
+* solution at a point from which no shorter step converges, so the next
+* attempt starts again from the power-up, with the code that stopped held from
+* the start and its walk 10 us later, since at a high code the output still
+* drifts by 0.01 LSB a microsecond 5 us after the release. The mismatch draw
+* is the same after reset, because the seed is set again when the deck is
+* read. signoff voids a run that stopped once, and scripts/linearity_check.py
+* measures such a draw from this record.
 let attempt = 1
 let first = 0
 let more = 1
@@ -119,12 +124,14 @@ while more gt 0
   run
 
   * Walk with the truncation error test relaxed, so that the step doubles after
-  * each edge up to the 50 ns cap, with backward Euler and the default relative
-  * tolerance. Only the end of each hold is read, where the output is the DC
-  * solution. The ramp stops with a time step too small under these settings,
-  * so they start once EN is up.
+  * each edge up to the 50 ns cap, with backward Euler and reltol 1e-3. Only
+  * the end of each hold is read, where the output is the DC solution. The ramp
+  * stops with a time step too small under these settings, so they start once
+  * EN is up. With loose=0 the walk keeps the deck's own step control.
   delete all
-  option trtol=1e6 maxord=1 reltol=1e-3
+  if walkloose gt 0
+    option trtol=1e6 maxord=1 reltol=1e-3
+  end
   resume
 
   * append this attempt's record at every time point

@@ -560,6 +560,18 @@ gave Z10 to Z14. Where the covering test is later work, the item stands in
      - The README and the notes describe the group steer, and the records
        and pending rows are refreshed from the CI run.
      - README results and ``signoff/pending`` from the CI run.
+   * - Z1
+     - VREF's transfer from VDDA at 1 MHz is -5.7 / -4.2 / -7.1 dB (tt /
+       ss_cold / ff_hot) with a peak of -2.2 dB near 2 MHz, and a 0.3 V
+       VDDA step at 1 V/us while active moves VOUT at code 255 by 13.5 /
+       17 / 10 LSB, because the bandgap amplifier's Miller capacitor ties
+       VBP to its ground-referenced first stage.
+     - high
+     - Not fixed yet. The bandgap amplifier is to be referenced to VDDA
+       (architecture, bandgap_amp row), with no cancellation network. Until
+       then the pin table limits VDDA's slope while READY is high.
+     - Row ``vdda_slope_droop`` in ``signoff/pending``; the psrr and
+       supply-step benches come with the new amplifier.
    * - Z2
      - The model bench took its gain as VOUT/VREF of its own 27 C transistor
        run and compared the model with that same VOUT, so fs_delta_mv was
@@ -574,6 +586,29 @@ gave Z10 to Z14. Where the covering test is later work, the item stands in
      - Row model_fullscale at every corner. Fault ``load_narrow_segments``
        (RL drawn in narrow rppd segments whose end resistance drifts
        against RSET's) fails it at every corner, at 125 C.
+   * - Z3
+     - The linearity walk stops in 5 of 30 draws of CI's seed (samples 5,
+       6, 8, 10 and 20) and on the nominal die, with a time step too small
+       at a code edge. The walk's loose step control lets a step grow to
+       about 1 ns as a shifter and a driver flip, one Newton solve runs away
+       through a junction behind the HV PSP cards' bulk and junction
+       resistors, and ngspice 45 retries from that diverged solution.
+     - high
+     - Three step controls were tried and recorded
+       (``doc/notes/linearity-step-control.md``): ngspice's own control
+       within each edge walks the stoppers at 23 CPU-minutes a draw, and a
+       step cap after each edge, in binary or Gray order, still stops at
+       4.2 to 6 CPU-minutes a draw, against 1.5 in the budget. The walk
+       keeps its loose control and restarts a stopped walk from the
+       power-up at the stopped code within the same run. signoff voids such
+       a run, and an own check measures it from its record, or reruns it
+       with ngspice's own step control if the restarts did not finish. Own
+       control and restarts agree within 0.001 LSB on all five draws. The
+       walk's CPU stays near 90 CPU-minutes against 45, so Z13's budget is
+       not met.
+     - ``make linearity-check`` in CI (``tests/test_linearity_check.py``);
+       rows inl and dnl_stretch in ``signoff/pending`` with 'tool:'
+       reasons.
    * - Z4
      - The datasheet gave the start-up from the supply ramp only, left out
        the PD-release time and the slowest crossing, claimed that every row
@@ -606,6 +641,14 @@ gave Z10 to Z14. Where the covering test is later work, the item stands in
        C2 and V5 cite the README's CPU table.
      - Row switch_source at every corner, which both switches off together
        would take far above 2.1 V.
+   * - Z7
+     - The one-sided cancellation network keeps a memory of the power-up:
+       its node drifts for tens of microseconds and moves VREF by 0.3 to
+       0.4 mV.
+     - low
+     - Not fixed yet. The network goes with Z1's amplifier.
+     - The psrr bench's check that the operating point's VREF agrees with
+       the ramp's within 1 mV, when the new amplifier lands.
    * - Z8
      - scripts/synth_sequencer.py read yosys's Verilog with a 430-line
        tokenizer of its own.
@@ -623,26 +666,6 @@ gave Z10 to Z14. Where the covering test is later work, the item stands in
        row holds there (wake-up 16.42 and 16.41 us, function 0.0125 and
        0.0129 LSB, power-down 0.011 and 0.083 uA).
      - ``make crossings-whole``, ``doc/crossings.md``.
-   * - Z1
-     - VREF's transfer from VDDA at 1 MHz is -5.7 / -4.2 / -7.1 dB (tt /
-       ss_cold / ff_hot) with a peak of -2.2 dB near 2 MHz, and a 0.3 V
-       VDDA step at 1 V/us while active moves VOUT at code 255 by 13.5 /
-       17 / 10 LSB, because the bandgap amplifier's Miller capacitor ties
-       VBP to its ground-referenced first stage.
-     - high
-     - Not fixed yet. The bandgap amplifier is to be referenced to VDDA
-       (architecture, bandgap_amp row), with no cancellation network. Until
-       then the pin table limits VDDA's slope while READY is high.
-     - Row ``vdda_slope_droop`` in ``signoff/pending``; the psrr and
-       supply-step benches come with the new amplifier.
-   * - Z7
-     - The one-sided cancellation network keeps a memory of the power-up:
-       its node drifts for tens of microseconds and moves VREF by 0.3 to
-       0.4 mV.
-     - low
-     - Not fixed yet. The network goes with Z1's amplifier.
-     - The psrr bench's check that the operating point's VREF agrees with
-       the ramp's within 1 mV, when the new amplifier lands.
    * - Z10
      - In a PMOS common-source output stage a sink mirrored straight from
        a core tap pulls harder as VBP falls, an inner positive feedback of
@@ -685,8 +708,8 @@ gave Z10 to Z14. Where the covering test is later work, the item stands in
      - high
      - The trim search is a few operating points a draw with alterparam,
        the model runs its own trim points, and the architecture carries a
-       CPU budget by bench group (150 in all). The linearity walk's budget
-       is met first, in this step (Z3).
+       CPU budget by bench group (150 in all). The linearity walk's line
+       of 55 is not met yet (Z3), so the modes' benches still need room.
      - README, CPU table by bench from the clean-clone CI run.
    * - Z14
      - The folded first stage of the VDDA-referenced amplifier puts two

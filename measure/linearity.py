@@ -12,10 +12,11 @@ PASSING = 50e-9
 # Settling is judged from the output at the end of a hold and 50 and 100 ns
 # earlier: the error left at the reading, extrapolated from the ratio of the
 # last two changes, must stay under SETTLED_LSB. A last change under
-# NOISE_LSB that does not decay counts as the error left.
+# NOISE_LSB that does not decay counts as the error left: under ngspice's own
+# step control the tails ring and creep by up to 0.002 LSB over 50 ns.
 SETTLE_WINDOW = 50e-9
 SETTLED_LSB = 0.05
-NOISE_LSB = 0.001
+NOISE_LSB = 0.005
 # VREF at a reading must be up, and smooth from reading to reading within an
 # attempt: its second difference stays under VREF_STEP_V (0.0025 LSB at code
 # 255). Its drift after the start-up gives about 1 uV.
@@ -134,14 +135,24 @@ def by_code(readings, value, codes=CODES):
 
 
 def residual(series):
-    """The change still to come after the last of three equally spaced values of a decaying settling."""
+    """The change still to come after the last of three equally spaced values of a settling.
+
+    A geometric decay is extrapolated. A tail that changes sign rings about
+    its final value, which ngspice's own step control shows where the loose
+    one damps it, and the larger of its two changes bounds what is left. A
+    tail that keeps its direction without decaying is a drift, unbounded.
+    """
     earliest, earlier, last = series
     first_change, last_change = earlier - earliest, last - earlier
     if last_change == 0:
         return 0.0
-    if first_change == 0 or not 0 < last_change / first_change < 1:
+    if first_change == 0:
         return math.inf
     ratio = last_change / first_change
+    if ratio < 0:
+        return max(abs(first_change), abs(last_change))
+    if ratio >= 1:
+        return math.inf
     return abs(last_change) * ratio / (1 - ratio)
 
 

@@ -189,9 +189,25 @@ def test_residual_of_a_geometric_settling(series, left):
     assert linearity.residual(series) == pytest.approx(left, rel=1e-9)
 
 
-@pytest.mark.parametrize("series", [[0.0, 1.0, 3.0], [0.0, 1.0, 0.5], [0.0, 0.0, 1.0], [0.0, 1.0, 2.0]])
+@pytest.mark.parametrize("series", [[0.0, 1.0, 3.0], [0.0, 0.0, 1.0], [0.0, 1.0, 2.0], [0.0, -1.0, -2.5]])
 def test_residual_of_a_drift_that_does_not_decay_is_unbounded(series):
     assert linearity.residual(series) == math.inf
+
+
+@pytest.mark.parametrize("series, left", [
+    ([0.0, 1.0, 0.5], 1.0),
+    ([0.0, -0.3, 0.1], 0.4),
+    ([-0.0001, -0.0012, 0.0], 0.0012),
+])
+def test_residual_of_a_ringing_tail_is_its_larger_change(series, left):
+    assert linearity.residual(series) == pytest.approx(left, rel=1e-9)
+
+
+def test_ringing_hold_over_the_limit_fails():
+    # A swing of 0.06 LSB then 0.03 LSB back about the final value.
+    reading = linearity.Reading(4, 1e-6, [1.0, 1.0 + 0.06 * LSB, 1.0 + 0.03 * LSB], [1.0] * 3)
+    with pytest.raises(MeasureError, match="code 4 still moves: 0.0600 LSB"):
+        linearity.unsettled([reading], outputs, LSB)
 
 
 def hold_ending(tau, moved_lsb, code=9):

@@ -120,10 +120,12 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make function` | builds the sequencer for co-simulation and runs the whole circuit at tt, then prints its table |
-| `make ci` | what CI runs: builds from source (the sequencer, the array netlist, the drawn core), runs the measurement tests and the own layout rules, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make ci` | what CI runs: builds from source (the sequencer, the array netlist, the drawn core), runs the measurement tests and the own layout rules, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the linearity check |
 | `make layout` | draws the bandgap core into build/layout/bandgap.gds |
 | `make layout-rules` | runs the own LU.b and wide-metal rules on the drawn core |
 | `make crossings` | runs each block's shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make crossings-whole` | runs the whole-circuit benches (wakeup, function, supply) at the two main crossings, outside CI (doc/crossings.md) |
+| `make linearity-check` | measures each linearity draw that the last `signoff run` voided from its restarted walk, or reruns it with ngspice's own step control, and fails on a draw with no value or over 1.0 LSB; it prints the worst INL and DNL over all 30 draws |
 | `make flow` | runs the sequencer through the stock OpenROAD flow and prints its violations and slacks |
 | `make logic` | runs the sequencer's Icarus benches inside the real-number model |
 | `make vdda-dip` | runs the VDDA dip bench at tt, outside CI (doc/crossings.md) |
@@ -192,9 +194,9 @@ release, depending on the clock's phase at the release.
 | model/ | the real-number SystemVerilog model of the macro and its parameter files |
 | tb/ | the Icarus benches of the sequencer inside the model (logic bench and reset test) |
 | flow/ | the sequencer's run through the stock OpenROAD flow at the slow and fast Liberty corners |
-| benches/ | ngspice decks, one a bench; `whole_circuit.inc` is the harness of the whole-circuit benches |
+| benches/ | ngspice decks, one a bench; `whole_circuit.inc` is the harness of the whole-circuit benches, and `bandgap_powerup.inc` the power-up that the bandgap and model benches share |
 | measure/ | Python that turns bench records into figures (box TC, INL and DNL, settling, currents, full scale) |
-| scripts/ | the array generator, the sequencer's synthesis to kit cells for the supply bench, the layout script of the bandgap core, the own-rule runner and the layout picture |
+| scripts/ | the array generator, the sequencer's mapping to kit cells for the supply bench, the layout script of the bandgap core, the own-rule runner, the linearity check, the model sweeps and the plots |
 | rules/ | the own KLayout rule deck |
 | tests/ | pytest tests of the measurement code and the own rules; `tests/faults/` holds the planted faults |
 | signoff/ | the configurations, the locked limits and the list of open items |
