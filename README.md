@@ -22,50 +22,66 @@ mismatch.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 24873c3 (27
+The figures come from `.ci/run` on a clean clone of commit 55561c6 (35
 minutes on 8 cores; `signoff run signoff/patina.toml`,
-build/signoff/patina/spec/table.md, and `signoff run signoff/bandgap.toml`).
-The bandgap cell is simulated from its drawn and extracted layout wherever a
-bench holds it, the other blocks from their schematics. The loop benches
-place the bandgap's schematic pieces, since they break the loop inside the
-cell. signoff labels a row "met on the schematic" where some of its blocks
-have no layout, which here means every block but the bandgap.
+build/signoff/patina/spec/table.md, `signoff run signoff/bandgap.toml`, and
+`make linearity-check`). The bandgap cell is simulated from its drawn and
+extracted layout wherever a bench holds it, the other blocks from their
+schematics. The loop benches place the bandgap's schematic pieces, since they
+break the loop inside the cell. signoff labels a row "met on the schematic"
+where some of its blocks have no layout, which here means every block but the
+bandgap.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | vref_tc, box TC at 3.0 and 3.6 V | at most 60 ppm/C | 11.4 | 25.5 | 10.3 | extracted core | met |
 | vref_sigma, 30 samples | at most 15 mV | 10.0 mV | | | extracted core | met |
-| vref_startup | at most 25 us | 1.71 | 2.34 | 1.84 | extracted core | met |
+| vref_startup, the worse of supply ramp and PD release | at most 25 us | 1.71 | 2.34 | 1.84 | extracted core | met |
+| start-up from the supply ramp, from the PD release | | 1.71, 1.40 | 2.34, 2.11 | 1.84, 1.14 | extracted core | printed |
 | vref_startup_overshoot, releases | at most 2 %, exactly 1 | 0.11 %, 1 | 0 %, 1 | 0.63 %, 1 | extracted core | met |
 | bandgap_loop_pm | at least 45 deg | 63.8 | 68.3 | 59.3 | schematic pieces, extracted wire loads | met |
 | reference_loop_pm | at least 45 deg | 90.2 | 93.0 | 83.6 | schematic | met |
-| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | 0.998 to 0.999 | 1.002 to 1.006 | 0.994 to 0.996 | extracted core | met |
+| reference_loop_step, VSET overshoot after a 10 mV step at the input | at most 25 % | 0.71 | 0.46 | 1.33 | schematic | met |
+| fullscale at -40, 27, 125 C | 0.96 to 1.04 V | 0.998 to 0.999 | 1.002 to 1.005 | 0.994 to 0.996 | extracted core | met |
 | saturation margins, master and unit source | above 0 | 104 mV | 97 mV | 113 mV | extracted core | met |
 | fullscale_mismatch_stretch, 3 sigma | 0.96 to 1.04 V | 0.975 to 1.020 | | | extracted core | met (stretch) |
-| inl, 30 samples | at most 1.0 LSB | 0.104 in 25 samples | | | extracted core | open: 5 samples stop |
-| dnl_stretch, 30 samples | at most 0.25 LSB | 0.192 in 25 samples | | | extracted core | stretch, not measured |
+| inl, 30 samples | at most 1.0 LSB | 0.104 | | | extracted core | open in signoff (5 runs voided), 30 of 30 met in the linearity check |
+| dnl_stretch, 30 samples | at most 0.25 LSB | 0.192 | | | extracted core | stretch; 30 of 30 in the linearity check |
 | function_typical, function_corners | at most 1 LSB | 0.0121 | 0.0118 | 0.0132 | extracted core | met |
 | wakeup | at most 25 us | 16.41 | 16.42 | 16.41 | extracted core | met |
 | pd_current | at most 0.5 uA | | | 0.103 | extracted core | met |
 | active_current | at most 0.65 mA | 0.358 | | | extracted core | met |
 | digital_leakage, with the sequencer's cells | reported | 0.0076 uA | 0.0007 uA | 1.44 uA | extracted core | reported |
 | switch_source | at most 2.1 V | 1.548 | 1.551 | 1.517 | schematic | met |
-| model_fullscale, model against transistors | at most 3 mV | 0.58 | 0.67 | 0.50 | model and extracted core | met |
+| model_fullscale, model against transistors, worst of -40, 27 and 125 C | at most 3 mV | 0.71 | 0.82 | 0.64 | model and extracted core | met |
 | model_transistor_fullscale | 0.96 to 1.04 V | 0.999 | 1.004 | 0.996 | extracted core | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus, RTL in the model | met |
 | logic_pd_low_powerup | 0 unknown outputs | 3 | | | Icarus | missed (listed, stretch) |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 199.2 ns, 0.126 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
 
 The saturation margins are the lowest of -40, 27 and 125 C at each corner.
-In the linearity walk 25 of the 30 mismatch samples give a value in CI; the
-other five (samples 5, 6, 8, 10 and 20) stop with a simulator time-step
-error at a code edge, and signoff gives no value for a run with any ngspice
-error (doc/notes/linearity-walk-ramp.md). READY rises 16.60 us after the PD
+The model is fitted at 27 C and compared with transistor runs at -40, 27 and
+125 C that the fit never sees. In the linearity walk 25 of the 30 mismatch
+samples walk through at once. The other five (samples 5, 6, 8, 10 and 20)
+stop with a simulator time-step error at a code edge and restart from the
+power-up at the stopped code within the same run, after 1 to 6 restarts.
+signoff gives no value for a run with any ngspice error, so it leaves the
+inl row open, and `make linearity-check` measures those five from their
+restarted records (INL 0.020 to 0.098 LSB, DNL at most 0.121 LSB) and fails
+CI on a draw with no value or over 1.0 LSB
+(doc/notes/linearity-step-control.md). READY rises 16.60 us after the PD
 release at every corner, after VOUT has settled to 0.5 LSB. At ff_hot the
 sequencer's 40 cells draw 1.2 uA of the 1.44 uA VDDD power-down current.
-`signoff run signoff/bandgap.toml` ends SIGNOFF PASS on the drawn core.
-Every row also holds at the six crossings of the ranges (doc/crossings.md).
-The datasheet is doc/datasheet.md.
+`signoff run signoff/bandgap.toml` ends SIGNOFF PASS on the drawn core, and
+the six planted faults of signoff/patina.toml are all caught.
+
+The block benches (bandgap, startup, the two loops, fullscale, level_shifter
+and switch_driver) also ran at all six crossings of the ranges, and the
+whole-circuit benches (wakeup, function, supply) at the two main ones, slow
+and cold at VDDA 3.6 V and fast and hot at VDDA 3.0 V, outside CI. Every row
+holds there; the slowest start-up, 5.70 us, comes at ss, -40 C and 3.6 V
+(doc/crossings.md). The linearity walk was not run at the crossings. The
+datasheet is doc/datasheet.md.
 
 ## Full scale by ratios
 
@@ -133,57 +149,34 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and the model sweeps |
 
 CI runs on 8 cores. The table gives the run time of each bench in the CI run
-of 24873c3, summed over its runs from the file times of its run folders.
+of 55561c6, summed over its runs from the file times of its run folders.
 Each run is one ngspice thread, and eight ran at once.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| linearity, 30 samples (5 stopped early) | 30 | 90.4 |
-| fullscale, 9 points and 30 mismatch samples | 39 | 22.3 |
-| function | 3 | 15.6 |
-| bandgap, with vref_sigma | 36 | 7.7 |
-| wakeup | 3 | 7.7 |
-| level_shifter | 6 | 5.9 |
-| supply | 3 | 4.3 |
-| model | 3 | 2.7 |
-| startup, loop_bandgap, loop_reference, switch_driver | 12 | 3.3 |
-| flow, logic | 2 | 0.7 |
-| five faults (vref_sigma of 30 samples, startup, supply, model, logic) | | 20.0 |
-| total | | about 181 |
+| linearity, 30 samples, 5 of them with restarts | 30 | 128.7 |
+| fullscale, 9 points and 30 mismatch samples | 39 | 26.9 |
+| function | 3 | 19.2 |
+| wakeup | 3 | 10.4 |
+| bandgap, with vref_sigma | 36 | 10.0 |
+| model, at -40, 27 and 125 C | 3 | 8.3 |
+| supply | 3 | 5.7 |
+| startup, loop_bandgap, loop_reference, switch_driver | 12 | 4.8 |
+| level_shifter | 6 | 0.5 |
+| flow, logic | 2 | 0.9 |
+| six faults (vref_sigma of 30 samples, startup, supply, two model faults, logic), each from its fault folder's first to last file | | about 22.6 |
+| total | | about 238 |
 
-The whole run took 27 minutes against the aim of 30. `signoff run
-signoff/patina.toml` on the same commit, run again on this machine after CI,
-took 168.5 CPU-minutes (user and system time) and 26 minutes, and the rest
-of CI (build, tests, the drawn core's sign-off) about 3 CPU-minutes, within
-the 180 CPU-minutes that keep CI under its limit on a 2-core machine, with
-little to spare.
-
-## Pins
-
-| Pin | Direction | Domain | Function |
-|---|---|---|---|
-| VDDA | supply | 3.0 to 3.6 V | analog supply |
-| VSSA | ground | 0 V | analog ground |
-| VDDD | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
-| VSSD | ground | 0 V | digital ground, joined to VSSA at chip level |
-| CLK | input | VDDD | 4 MHz sequencer clock |
-| PD | input | VDDD | power-down, high is off, asynchronous |
-| CODE[7:0] | input | VDDD | binary code, asynchronous |
-| READY | output | VDDD | high once VOUT is valid |
-| VOUT | output | VDDA | 0 to 1.00 V across the internal RL, up to 2 pF external load |
-| VREF | output | VDDA | bandgap monitor, up to 1 pF and no DC load, 0 V in power-down |
-
-PD must stay high until both VDDA and VDDD are within their ranges, and must be
-asserted again, for a new wake-up, whenever either supply leaves its range.
-While READY is high, VDDA must not change faster than 0.01 V/us: the bandgap
-cancels a rising supply slope only, and at 1.3 V/us inside the range VREF
-moves by 103 mV and VOUT by 7.8 LSB at tt (`make vdda-dip`,
-doc/notes/vdda-slope-vref.md). At 0.013 V/us VREF moves by 1.1 mV.
-The sequencer has no reset other than PD, and READY is cleared only by PD.
-After PD falls, the sequencer passes it through two flops, counts 64 clock
-cycles, raises EN (which lets the switch drivers follow the code) and raises
-READY one cycle later, 66.5 to 67 clock periods (16.6 to 16.75 us) after the
-release, depending on the clock's phase at the release.
+The whole run took 35 minutes against the aim of 30, and 240 CPU-minutes
+(user and system time of `.ci/run`), against the aim of 150 and over the 180
+that keep CI within its limit on a 2-core machine. The same benches ran
+20 to 30% slower than in the CI run of 24873c3 (function 19.2 against 15.6,
+fullscale 26.9 against 22.3); the rest of the rise is the model bench's two
+end temperatures with its two faults (about 15) and the walk's restarts
+(about 10), while the level-shifter bench fell from 5.9 to 0.5 minutes with a
+step cap. The walk alone is over half of the total, and no step control
+tried brings it near its budget (doc/notes/linearity-step-control.md), so the
+overrun stands in `signoff/pending` (row linearity_cpu).
 
 ## Layout of the repository
 

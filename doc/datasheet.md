@@ -78,8 +78,10 @@ PD high, PD falls at 7 us, VREF starts within about 2 us, and READY rises
 ## Electrical characteristics
 
 Each figure names the run behind it and the netlist it was taken on. "CI"
-is `signoff run signoff/patina.toml` in the clean-clone CI run of commit
-9d1536e recorded in the README (build/signoff/patina/spec/table.md). The corners are tt (3.3 V,
+is the clean-clone CI run of commit 55561c6 recorded in the README: `signoff
+run signoff/patina.toml` (build/signoff/patina/spec/table.md and the run
+folders beside it), `signoff run signoff/bandgap.toml` and `make
+linearity-check`. The corners are tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C, VDDD 1.08 V) and ff_hot (3.6 V, 125 C, VDDD
 1.32 V), with the passives and the npn at their matching worst cases. Min and
 max are over those corners and, where a bench sweeps it, over temperature.
@@ -87,13 +89,15 @@ max are over those corners and, where a bench sweeps it, over temperature.
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | VREF | 27 C | 1.0415 | 1.0449 | 1.0503 | V | CI, model bench, extracted core |
-| VREF temperature coefficient, box | -40 to 125 C, VDDA 3.0 and 3.6 V | 10.3 | 11.4 | 25.5 | ppm/C | `signoff run signoff/bandgap.toml`, extracted core |
+| VREF temperature coefficient, box | -40 to 125 C, VDDA 3.0 and 3.6 V | 10.3 | 11.4 | 25.5 | ppm/C | CI, extracted core |
 | VREF sigma | tt, 30 mismatch samples | | 10.0 | | mV | CI, extracted core |
-| VREF start-up from PD release | | | 1.71 | 2.34 | us | CI, extracted core |
+| VREF start-up, supply ramp with PD low, to within 1% | | 1.71 | 1.71 | 2.34 | us | CI, extracted core |
+| VREF start-up, PD release with the supply up, to within 1% | | 1.14 | 1.40 | 2.11 | us | CI, extracted core |
+| VREF start-up, slowest crossing (ss, -40 C, VDDA 3.6 V) | | | | 5.70 | us | `make crossings` on 9d1536e, extracted core (doc/crossings.md) |
 | Full scale, code 255 | -40, 27 and 125 C | 0.994 | 0.999 | 1.005 | V | CI, extracted core |
 | Full scale, mean plus and minus 3 sigma | tt, 30 mismatch samples | 0.975 | | 1.020 | V | CI, extracted core |
-| INL, endpoint line | tt, worst of 30 mismatch samples | | | 0.104 | LSB | CI, and own analysis with restarts, extracted core |
-| DNL | tt, worst of 30 mismatch samples | | | 0.192 | LSB | CI, and own analysis with restarts, extracted core |
+| INL, endpoint line | tt, worst of 30 mismatch samples | | | 0.104 | LSB | CI (signoff for 25 samples, `make linearity-check` for 5), extracted core |
+| DNL | tt, worst of 30 mismatch samples | | | 0.192 | LSB | CI (signoff for 25 samples, `make linearity-check` for 5), extracted core |
 | Output error after READY | code walk, every corner | | | 0.013 | LSB | CI, whole circuit |
 | Wake-up, release to VOUT within 0.5 LSB | code 255 | 16.40 | 16.41 | 16.42 | us | CI, whole circuit |
 | Active VDDA current | tt, code 128 | | 0.358 | | mA | CI, whole circuit |
@@ -101,16 +105,20 @@ max are over those corners and, where a bench sweeps it, over temperature.
 | VDDD current in power-down | level shifters and the sequencer's cells, clock stopped | 0.0007 | 0.0076 | 1.44 | uA | CI, whole circuit |
 | Bandgap loop phase margin | | 59.3 | 63.8 | 68.3 | deg | CI, schematic pieces with extracted loads |
 | Reference loop phase margin | | 83.6 | 90.2 | 93.0 | deg | CI, schematic |
+| Reference loop, VSET overshoot after a 10 mV input step | | 0.46 | 0.71 | 1.33 | % | CI, schematic |
 | Full scale, code 255, every 5 C | -40 to 125 C | 0.9947 | 0.9999 | 1.0063 | V | model, `make model-sweeps` on the CI run's model parameters |
-| Model against transistors, full scale | 27 C | | 0.58 | 0.67 | mV | CI, model bench |
+| Model against transistors, full scale | worst of -40, 27 and 125 C | 0.64 | 0.71 | 0.82 | mV | CI, model bench, extracted core |
 
 The INL and DNL come from the linearity walk of all 256 codes on the
 transistors in each of 30 mismatch samples at tt, taken against VREF. In CI
-25 of the 30 samples walk through, and the worst of them (sample 24) gives
-the figures above. The other five stop with a simulator time-step error at a
-code edge and give no value in CI. Restarted from the power-up at the code
-where they stopped, outside CI, they give 0.020 to 0.098 LSB of INL and at
-most 0.121 LSB of DNL (doc/notes/linearity-walk-ramp.md).
+25 of the 30 samples walk through at once, and the worst of them (sample 24)
+gives the figures above. The other five stop with a simulator time-step
+error at a code edge and restart from the power-up at the stopped code
+within the same run. signoff gives no value for a run with any simulator
+error, and `make linearity-check` measures them from their restarted walks:
+0.020 to 0.098 LSB of INL and at most 0.121 LSB of DNL. Rerun with the
+simulator's own step control outside CI, they give the same values within
+0.001 LSB (doc/notes/linearity-step-control.md).
 
 ![VREF against temperature](datasheet_vref.png)
 
@@ -137,14 +145,16 @@ a cubic in temperature, the full scale as a gain on VREF fitted from a
 transistor run of the reference path and the array at code 255 (so that
 the amplifier offset and the mirror error are carried), the units' mismatch,
 and the wake-up as the real sequencer's count plus first-order settling. The
-model bench fits these from transistor runs at each corner and agrees with
-the transistors on full scale within 0.7 mV. The sequencer's own benches run
+model bench fits these from transistor runs at each corner at 27 C and
+agrees with transistor runs at -40, 27 and 125 C, which the fit never sees,
+within 0.82 mV on full scale. The sequencer's own benches run
 inside the model in Icarus. `make model-sweeps` runs the model over every
 code and every 5 C from -40 to 125 C at each corner, and over 200 draws of
 the unit errors at tt, with the unit sigma of 0.36% that the model carries.
 Its worst INL over those draws is 0.109 LSB (median 0.045 LSB), against
-0.104 LSB (median 0.066 LSB) for the 25 transistor samples that CI measures;
-the five samples measured with restarts lie between 0.020 and 0.098 LSB.
+0.104 LSB (median 0.066 LSB) for the 25 transistor samples that signoff
+measured in CI, which the picture shows; the five that `make linearity-check`
+measured lie between 0.020 and 0.098 LSB.
 
 ![INL over mismatch, model and transistors](datasheet_model_inl.png)
 
@@ -154,12 +164,16 @@ the five samples measured with restarts lie between 0.020 and 0.098 LSB.
   VOUT time constants at each corner, but keeps the unit sigma of the
   typical corner at every corner. The unit sigma comes from the bit weights
   of two linearity samples only.
-- The whole-circuit benches and the linearity walk were not run at the
-  crossings of the ranges; the other blocks were (doc/crossings.md).
+- The block benches ran at all six crossings of the ranges, and the
+  whole-circuit benches (wakeup, function, supply) at the two main ones
+  only (ss at -40 C and VDDA 3.6 V, ff at 125 C and VDDA 3.0 V). The
+  linearity walk was not run at the crossings (doc/crossings.md).
 - CI runs the linearity walk with the default seed. Seeds 11, 23 and 37
-  were run outside CI with restarts: 88 of their 90 samples give a value,
-  worst INL 0.130 LSB and DNL 0.220 LSB, and two stop again at every restart
-  (doc/notes/linearity-walk-ramp.md).
+  were run outside CI with restarts on the same circuit: 88 of their 90
+  samples give a value, worst INL 0.130 LSB and DNL 0.220 LSB
+  (doc/notes/linearity-walk-ramp.md). The other two walk through with the
+  simulator's own step control, at 0.067 and 0.084 LSB of INL and 0.077 and
+  0.148 LSB of DNL (doc/notes/linearity-step-control.md).
 - The digital supply current is taken with the clock stopped, so it holds
   the leakage of the sequencer's cells and no switching current.
 - The VDDA dip bench ran at the three main corners, outside CI.

@@ -152,3 +152,18 @@ clone of 9d1536e took 25 minutes and about 164 run-minutes, and that of
 24873c3, with the full-scale runs back on their cornered ramp and the model
 bench's code step, 27 minutes and about 181 run-minutes (README, CPU table).
 The linearity walk is still half of it, at about 3 run-minutes a sample.
+
+## Clean-clone run of 55561c6
+
+The CI run on a clean clone of 55561c6 took 35 minutes and 240 CPU-minutes
+(user and system time of `.ci/run`; README, CPU table). Every bench ran 20 to
+30% slower than in the run of 24873c3, the model bench's comparison at -40
+and 125 C with its second fault added about 15 minutes, and the linearity
+walk's restarts about 10. The level-shifter bench had no step cap, so ngspice
+capped its step at the 50 ps print step: about 120,000 time points and 72 s
+a run for one shifter. With a 1 ns cap a run takes 3.8 s and gives the same
+figures (delay 3.3665 against 3.3664 ns, VDDD-loss time 0.1171 against
+0.1188 us at tt, `signoff sim signoff/patina.toml level_shifter --corner tt`,
+build/c_ls). The linearity walk, 128.7 of the 240, stays the lever
+(linearity-step-control.md).
+

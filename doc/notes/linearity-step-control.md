@@ -99,6 +99,14 @@ first steps after the long steps of a hold, where the cap does not act. The
 Gray walk with the cap therefore stops about as often as the binary walk
 without it, at 1.3 times its CPU.
 
+A fourth variant, the Gray walk without the cap, costs 2.1 to 2.3
+CPU-minutes for a draw that walks through, about 30% less than the binary
+walk, since one bit moves a step. On CI's seed it stopped in 22 of the 28
+draws that ended (samples 1 to 8, 10 to 29 from the decks of build/h_lin/ci30b
+with the walk replaced, run by hand in /tmp/c_lin), most of them at the same
+bit-3 edges (18.02, 28.02 and 57.02 us), while 6 and 20 of the binary walk's
+five stoppers walked through. It is not used.
+
 No step control tried walks every draw, and none comes near the 1.5
 CPU-minutes a draw that the linearity walk has in the CPU budget (45 for 30
 draws): the loose control alone takes 3.2.
@@ -130,18 +138,20 @@ do not decay. The loose walks read as before (0.0025 LSB left at code 128).
 
 The same five draws walked with the landed restarts, which start a stopped
 walk again from the power-up with the stopped code held and walk on 10 us
-later, within the same run (`signoff sim ... linearity --samples 30 -j 5` in
-a scratch worktree with 8 attempts, build/r30 there):
+later, within the same run (samples 5, 6 and 8 from `signoff sim ...
+linearity --samples 30 -j 5` in a scratch worktree with 8 attempts, build/r30
+there, and samples 10 and 20 from the clean-clone CI run of 55561c6, whose
+records give the same attempts for 5, 6 and 8):
 
 | Sample | Stopped at | Own control, INL and DNL (LSB) | Restarts, attempts | Restarts, INL and DNL (LSB) |
 |---|---|---|---|---|
 | 5 | 44.02 us | 0.059, 0.078 | 6 | 0.0596, 0.0785 |
 | 6 | 71.26 us | 0.071, 0.098 | 2 | 0.0712, 0.0976 |
 | 8 | 21.51 us | 0.020, 0.020 | 5 | 0.0195, 0.0206 |
-| 10 | 68.02 us | 0.098, 0.121 | RESTART10 | RESTART10V |
-| 20 | 10.51 us | 0.065, 0.084 | RESTART20 | RESTART20V |
+| 10 | 68.02 us | 0.098, 0.121 | 2 | 0.0981, 0.1209 |
+| 20 | 10.51 us | 0.065, 0.084 | 7 | 0.0649, 0.0842 |
 
-Both give the same values within 0.001 LSB. The two draws of other seeds
+Both give the same values within 0.001 LSB. The nominal die (`--samples 0`, build/rnom in the same worktree) stops at 42.02 us (code 135 to 136), as it does without restarts, and its second attempt walks on from code 136 to the end: INL 0.0019 LSB and DNL 0.0018 LSB against VREF. The two draws of other seeds
 that had stopped at every restart, samples 110005 and 230020, walked through
 with `loose=0` (build/h_lin/scratch, O_s110005 and O_s230020, 21 minutes
 each): 110005, which had never given a value, reads INL 0.067 LSB and DNL
@@ -179,12 +189,15 @@ DNL meets the 0.25 LSB stretch goal.
 
 | Part | CPU-minutes |
 |---|---|
-| the walk in signoff, 30 draws, with restarts | RESTARTCPU |
+| the walk in signoff, 30 draws, with restarts (clean-clone CI run of 55561c6, eight runs at once) | 128.7 |
 | the same without restarts, five draws voided early (build/h_lin/ci30b) | 89.5 |
 | reruns of the five voided draws with ngspice's own step control | about 103 |
 
-The linearity walk thus stays near 90 CPU-minutes against 45 in the budget,
-and the check adds no simulation on CI's seed. Seeds 11, 23 and 37 were not
+The five restarted draws took 4.4 to 7.4 minutes each in that run, against
+3.6 to 4.2 for a draw that walks through at once, and every bench of that run
+ran 20 to 30% slower than in the CI run of 24873c3. The linearity walk thus
+stays far over its 45 CPU-minutes, and the check adds no simulation on CI's
+seed. Seeds 11, 23 and 37 were not
 run with this bench: the restarts' record on them is in
 linearity-walk-ramp.md, where 88 of their 90 draws give a value and the two
 that do not walk through with ngspice's own control (above).
