@@ -100,8 +100,12 @@ def test_too_few_or_narrow_points_fail():
         model.fit_cubic(list(range(-40, 126, 5)), [VREF] * 33 + [math.nan])
 
 
-def full_scale_table(path, full_scale=GAIN * VREF, vref=VREF, releases=1, end=17e-6, step=20e-9):
-    """A full-scale run: ramp with PD high, release at 7 us, VREF and VOUT settling after it."""
+def top_run_rows(full_scale, vref, end, step, releases=1, code_step=None):
+    """Rows of a top-level run: ramp with PD high, release at 7 us, VREF and VOUT settling after it.
+
+    Each row is time, VDDA, PD, VREF, VOUT, the start-up latch and CODE0,
+    which steps to code 0 at code_step where one is given.
+    """
     rows = []
     for index in range(int(round(end / step)) + 1):
         t = index * step
@@ -112,7 +116,14 @@ def full_scale_table(path, full_scale=GAIN * VREF, vref=VREF, releases=1, end=17
         released = vdda if t >= 8e-6 else 0.0
         if releases == 2 and 8.5e-6 <= t < 8.7e-6:
             released = 0.0
-        rows.append([t, vdda, pd, vref_now, vout_now, released])
+        code = 0.0 if code_step is not None and t >= code_step else 1.2 * min(1.0, t / 2e-6)
+        rows.append([t, vdda, pd, vref_now, vout_now, released, code])
+    return rows
+
+
+def full_scale_table(path, full_scale=GAIN * VREF, vref=VREF, releases=1, end=17e-6, step=20e-9):
+    """A full-scale run without its code column."""
+    rows = [row[:-1] for row in top_run_rows(full_scale, vref, end, step, releases)]
     write_table(path, ["time", "v(vdda)", "v(pd)", "v(vref)", "v(vout)", "released"], rows)
     return read_table(path)
 
@@ -282,17 +293,8 @@ def test_params_text_writes_fitted_time_constants():
 
 def bench_record(path, full_scale=GAIN * VREF, vref=VREF, end=17e-6, code_step=None, step=20e-9):
     """A record of the model bench's top run at code 255, with a step to code 0 where asked."""
-    rows = []
-    for index in range(int(round(end / step)) + 1):
-        t = index * step
-        vdda = 3.3 * min(1.0, t / 2e-6)
-        pd = 1.2 * min(1.0, t / 2e-6) if t < 7e-6 else 0.0
-        vref_now = 0.0 if t < 7.5e-6 else vref * (1 - math.exp(-(t - 7.5e-6) / 0.4e-6))
-        vout_now = 0.0 if t < 9e-6 else full_scale * (1 - math.exp(-(t - 9e-6) / 0.3e-6))
-        released = vdda if t >= 8e-6 else 0.0
-        code = 0.0 if code_step is not None and t >= code_step else 1.2 * min(1.0, t / 2e-6)
-        rows.append([t, vdda, pd, vref_now, vout_now, released, code])
-    write_table(path, ["time"] + model_bench.FULLSCALE_COLUMNS, rows)
+    write_table(path, ["time"] + model_bench.FULLSCALE_COLUMNS,
+                top_run_rows(full_scale, vref, end, step, code_step=code_step))
 
 
 def test_end_runs_are_read_at_their_own_temperature(tmp_path):

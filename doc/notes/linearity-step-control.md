@@ -99,6 +99,12 @@ first steps after the long steps of a hold, where the cap does not act. The
 Gray walk with the cap therefore stops about as often as the binary walk
 without it, at 1.3 times its CPU.
 
+A lower limit on Newton iterations a time step (`itl4` of 3, 4, 5 and 6 in
+the walk's option line, sample 6 of CI's seed from its deck in
+build/h_lin/ci30b, run by hand in /tmp/c_lin) stopped at 13.5152 us in every
+case, the same instant as the default of 10, so the runaway is not a matter
+of how many iterations a step may take.
+
 A fourth variant, the Gray walk without the cap, costs 2.1 to 2.3
 CPU-minutes for a draw that walks through, about 30% less than the binary
 walk, since one bit moves a step. On CI's seed it stopped in 22 of the 28
